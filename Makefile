@@ -1,0 +1,105 @@
+# ivlane build
+
+# The machine's $PDK names another kit, so every tool run from here sees SG13G2
+export PDK := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT PYTHON_EXE
+SHELL := /bin/bash
+.SECONDEXPANSION:
+
+KIT := $(PDK_ROOT)/ihp-sg13g2
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIG := signoff/ivlane.toml
+
+CELLS := iv_buf_24
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/views/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+
+# Run a stage and print its elapsed time
+define timed
+	@start=$$(date +%s); echo "== stage $(1)"; \
+	$(2); status=$$?; \
+	echo "== stage $(1): $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+endef
+
+.PHONY: all test unit views layouts layouts-check template-check extract signoff \
+	update-views char block study datasheets pending clean
+
+all: views extract signoff char block study datasheets
+
+test:
+	$(call timed,unit,$(MAKE) --no-print-directory unit)
+	$(call timed,views,$(MAKE) --no-print-directory views layouts-check template-check)
+	$(call timed,extract,$(MAKE) --no-print-directory extract)
+	$(call timed,signoff,$(MAKE) --no-print-directory signoff)
+	@$(MAKE) --no-print-directory pending
+	@cat build/tests/summary.txt
+
+# Unit tests of the project's own code
+unit: build/template.json
+	tclsh tests/all.tcl
+
+# Kit template
+build/template.json build/template.tcl &: tech/template.py
+	$(PYTHON_EXE) tech/template.py --out-dir build
+
+# Layout views
+views: $(GDS) $(LEF)
+
+build/gds/%.gds: cells/$$*/$$*.mag magic/gds.tcl
+	CELL=$* $(MAGIC) magic/gds.tcl </dev/null
+
+build/views/%.lef: cells/$$*/$$*.mag magic/lef.tcl
+	CELL=$* $(MAGIC) magic/lef.tcl </dev/null
+
+template-check: $(GDS) build/template.json
+	$(PYTHON_EXE) tech/check_template.py --template build/template.json $(GDS)
+
+# Regenerate every generated layout into cells/
+layouts: build/template.tcl
+	@for cell in $(CELLS); do \
+		if [ -f cells/$$cell/gen.tcl ]; then $(MAGIC) cells/$$cell/gen.tcl </dev/null || exit 1; fi; \
+	done
+
+# Hold every committed generated layout equal to a fresh run of its generator
+layouts-check: build/template.tcl
+	@mkdir -p build/layouts
+	@for cell in $(CELLS); do \
+		[ -f cells/$$cell/gen.tcl ] || continue; \
+		LAYOUT_OUT=build/layouts/$$cell.mag $(MAGIC) cells/$$cell/gen.tcl </dev/null >build/layouts/$$cell.log 2>&1 \
+			|| { cat build/layouts/$$cell.log; echo "layouts-check: generator of $$cell failed"; exit 1; }; \
+		if grep -v '^timestamp ' cells/$$cell/$$cell.mag | cmp -s - <(grep -v '^timestamp ' build/layouts/$$cell.mag); then \
+			echo "layouts-check: $$cell.mag equals its generator's output"; \
+		else \
+			echo "layouts-check: cells/$$cell/$$cell.mag differs from its generator's output (run make layouts)"; exit 1; \
+		fi; \
+	done
+
+# Netlists that characterisation and signoff simulate
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: cells/$$*/$$*.mag cells/$$*/$$*.cdl $(CONFIG)
+	signoff extract $(CONFIG) $*
+
+signoff:
+	signoff run $(CONFIG)
+
+update-views: $(LEF)
+	@for cell in $(CELLS); do cp build/views/$$cell.lef cells/$$cell/$$cell.lef; echo "update-views: cells/$$cell/$$cell.lef"; done
+
+# Stages that are not built yet
+char block study datasheets:
+	@echo "make $@: this stage is not built yet (see signoff/pending)"; exit 1
+
+pending:
+	@echo "== signoff/pending (open items)"
+	@cat signoff/pending
+	@echo "== tests/known-misses"
+	@cat tests/known-misses
+
+clean:
+	rm -rf build

@@ -1,0 +1,11 @@
+// iv_buf_24 model
+
+`timescale 1ns/1ps
+`celldefine
+module iv_buf_24 (X, A);
+  output X;
+  input A;
+
+  buf (X, A);
+endmodule
+`endcelldefine

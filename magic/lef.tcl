@@ -1,0 +1,21 @@
+# LEF writer for one cell
+
+set cell $env(CELL)
+set source cells/$cell/$cell.mag
+set output build/views/$cell.lef
+if {![file exists $source]} {
+    puts stderr "lef: no layout $source"
+    exit 1
+}
+file mkdir [file dirname $output]
+
+# Read the layout and write the abstract
+load $source -silent
+select top cell
+lef write $output -toplayer
+if {![file exists $output]} {
+    puts stderr "lef: magic wrote no $output"
+    exit 1
+}
+puts "lef: wrote $output"
+quit -noprompt

@@ -1,0 +1,78 @@
+# ivlane
+
+ivlane is an add-on cell library for IHP SG13G2 at 1.2 V. It holds global-wire drivers, low-swing
+receivers and heavy buffers that sg13g2_stdcell does not have. The circuits are taken from the
+doctoral thesis *Contributions to the CMOS design of drivers and logic-level restorers in
+high-performance systems and interconnects* (2009) and re-sized for SG13G2. The thesis was done in
+another 0.13 um process, so its figures serve only as context.
+
+The cells abut sg13g2_stdcell. They sit on the kit's CoreSite (0.48 um by 3.78 um), carry their own
+taps under both rails, and have their rails and pins on Metal1.
+
+## Cells
+
+| cell | function | state |
+|---|---|---|
+| iv_buf_24 | X = A, 1.5 times the drive of sg13g2_buf_16 | drawn, clean in DRC, LVS, abutment and LEF |
+| iv_lsdrv_4 | low-swing driver, X held near Vtn and VDD - \|Vtp\| | not drawn yet |
+| iv_lsrcv_1 | bootstrapped low-to-full-swing restorer | not drawn yet |
+| iv_bufsl_8, iv_bufsl_4 | X = A and not SLEEP, with an sg13_hv_pmos header | not drawn yet |
+| iv_lsdrva_4 | adaptive low or full swing driver, set by CTRL | not drawn yet |
+| iv_bsdrv_4 | cross-coupled bootstrapped differential driver | not drawn yet |
+| iv_inv_24 | Y = not A | not drawn yet |
+| iv_clkbuf_12 | X = A with matched rise and fall delays | not drawn yet |
+
+Every item that is not met yet stands in `signoff/pending`, one row each with its reason.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | the main job: views, extraction, sign-off, characterisation, block, studies and datasheets |
+| `make test` | the test command: unit tests, views, template check, extraction and `signoff run`, whole |
+
+A stage that is not built yet (`make char`, `make block`, `make study`, `make datasheets`) stops with
+a message that names it, so `make` fails until those stages exist. Other targets are `make views`,
+`make extract`, `make signoff`, `make layouts` (runs every layout generator into `cells/`),
+`make update-views` (copies the built LEF over the committed one) and `make clean`.
+
+CI runs `.ci/run`, which installs what the tests use and runs `make test` with an empty HOME.
+
+## Sign-off
+
+Sign-off is the command `signoff`, which is installed and tested on the machine. The project
+configures it in `signoff/ivlane.toml`, which includes the locked `signoff/ivlane.limits.toml` and
+the project's `signoff/ivlane.spec.toml`. Only a last line `SIGNOFF PASS` from `signoff run` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+Rows of `signoff/pending` whose key starts with `todo:` are the project's own. They name cells,
+spec rows, faults and studies that are not built yet, because signoff accepts `ivlane:CHECK` keys
+only for its own checks.
+
+## Tools
+
+| tool | use |
+|---|---|
+| signoff | sign-off of every cell, the block and the spec rows |
+| Magic 8.3 | layout (.mag), GDS and LEF writing |
+| KLayout Python ($PYTHON_EXE) | the row template from the kit's LEF and GDS, and its check |
+| ngspice 45 | characterisation and benches |
+| OpenROAD, OpenSTA | the block and its timing |
+| tclsh 8.6 with tcltest | scripts and unit tests |
+| pytest (in $PYTHON_EXE) | unit tests of the KLayout Python |
+| GNU make, bash | the build |
+
+The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. `$PDK` names another kit on this machine, so
+the Makefile exports `PDK=ihp-sg13g2`.
+
+## Layout
+
+A layout can be drawn by hand or written by a generator. `cells/iv_buf_24/gen.tcl` is a Magic Tcl
+script that writes `cells/iv_buf_24/iv_buf_24.mag`, and the first line of that file says so. The
+row frame (rails, taps, NWell band and pSD bands) comes from `magic/frame.tcl`, which reads
+`build/template.tcl`. `tech/template.py` writes that file from the kit's LEF and GDS, and
+`tech/check_template.py` holds each built GDS to it. `make test` also runs each generator again and
+fails if the committed .mag differs from its output.
+
+Magic 8.3.629 saves a `MASKHINTS_PSD` property without its values, so `magic/frame.tcl` writes the
+pSD bands into the saved .mag itself.
