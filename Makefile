@@ -18,6 +18,16 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/views/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
+# Characterisation jobs, corners and libraries, as char/char.tcl reads them from the configuration
+JOBS := $(shell tclsh char/char.tcl jobs)
+CORNERS := $(shell tclsh char/char.tcl corners)
+LIBRARIES := $(shell tclsh char/char.tcl libraries)
+TYPICAL := $(firstword $(CORNERS))
+RESULTS := $(JOBS:%=build/char/%/result.tcl)
+LIBERTY := $(foreach library,$(LIBRARIES),$(CORNERS:%=build/views/$(library)_%.lib))
+VERILOG := $(CELLS:%=build/views/%.v)
+CHAR_CODE := char/char.tcl char/cells.tcl char/spice.tcl char/measure.tcl char/toml.tcl
+
 # Run a stage and print its elapsed time
 define timed
 	@start=$$(date +%s); echo "== stage $(1)"; \
@@ -26,15 +36,16 @@ define timed
 	exit $$status
 endef
 
-.PHONY: all test unit views layouts layouts-check template-check extract signoff \
-	update-views char block study datasheets pending clean
+.PHONY: all test unit views layouts layouts-check template-check extract char signoff \
+	update-views block study datasheets pending clean
 
-all: views extract signoff char block study datasheets
+all: views extract char signoff block study datasheets
 
 test:
 	$(call timed,unit,$(MAKE) --no-print-directory unit)
 	$(call timed,views,$(MAKE) --no-print-directory views layouts-check template-check)
 	$(call timed,extract,$(MAKE) --no-print-directory extract)
+	$(call timed,char,$(MAKE) --no-print-directory char)
 	$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 	@$(MAKE) --no-print-directory pending
 	@cat build/tests/summary.txt
@@ -88,11 +99,35 @@ build/extracted/%.spice: cells/$$*/$$*.mag cells/$$*/$$*.cdl $(CONFIG)
 signoff:
 	signoff run $(CONFIG)
 
-update-views: $(LEF)
-	@for cell in $(CELLS); do cp build/views/$$cell.lef cells/$$cell/$$cell.lef; echo "update-views: cells/$$cell/$$cell.lef"; done
+# Characterisation, one ngspice run a job
+char: $(LIBERTY) $(VERILOG)
+
+build/char/%/result.tcl: build/extracted/$$(word 2,$$(subst /, ,$$*)).spice cells/$$(word 2,$$(subst /, ,$$*))/cell.tcl $(CHAR_CODE)
+	tclsh char/char.tcl job $*
+
+define liberty_rule
+build/views/$(1)_$(2).lib: $$(filter build/char/$(2)/%,$$(RESULTS)) char/liberty.tcl $$(LEF)
+	tclsh char/liberty.tcl $(1) $(2) $$@
+endef
+$(foreach library,$(LIBRARIES),$(foreach corner,$(CORNERS),$(eval $(call liberty_rule,$(library),$(corner)))))
+
+build/views/%.v: cells/$$*/$$*.v char/verilog.tcl $(filter %_$(TYPICAL).lib,$(LIBERTY))
+	tclsh char/verilog.tcl $* $@ $(filter %_$(TYPICAL).lib,$(LIBERTY))
+
+update-views: $(LEF) $(LIBERTY) $(VERILOG)
+	@mkdir -p lib
+	@for cell in $(CELLS); do \
+		cp build/views/$$cell.lef cells/$$cell/$$cell.lef; echo "update-views: cells/$$cell/$$cell.lef"; \
+		cp build/views/$$cell.v cells/$$cell/$$cell.v; echo "update-views: cells/$$cell/$$cell.v"; \
+	done
+	@for path in $(LIBERTY); do cp $$path lib/; echo "update-views: lib/$$(basename $$path)"; done
+
+# Studies, outside CI
+study: $(EXTRACTED)
+	tclsh study/iv_buf_24.tcl
 
 # Stages that are not built yet
-char block study datasheets:
+block datasheets:
 	@echo "make $@: this stage is not built yet (see signoff/pending)"; exit 1
 
 pending:

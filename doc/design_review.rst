@@ -29,8 +29,8 @@ finding today, or the later step that will, by its subject.
      - critical
      - The characterised netlist is the one ``signoff extract`` writes, and ``extracted`` is not
        set in ``signoff/ivlane.toml``.
-     - ``make extract`` writes ``build/extracted/CELL.spice``. Characterisation reads it from the
-       characterisation step on.
+     - ``make extract`` writes ``build/extracted/CELL.spice``, and every job of ``make char``
+       simulates that file (``char/char.tcl``).
    * - R3
      - ORFS reads timing Liberty only from its per-corner lists, so the ivlane cells were LEF-only
        to OpenROAD, and the resizer could insert X = A cells as buffers.
@@ -44,8 +44,8 @@ finding today, or the later step that will, by its subject.
      - high
      - Every generated view goes under ``build/``. ``make update-views`` copies it, and a
        ``[[rebuilt]]`` entry pairs each committed kind with its built copy.
-     - ``[[rebuilt]]`` for ``cells/*/*.lef`` against ``build/views/*.lef`` in ``signoff run``.
-       Liberty and Verilog entries come with characterisation.
+     - ``[[rebuilt]]`` entries for LEF (``cells/*/*.lef``), Liberty (``lib/*.lib``) and Verilog
+       (``cells/*/*.v``) against ``build/views/`` in ``signoff run``.
    * - R5
      - The S6 delay row averaged the edges and had no bound for F3's first run.
      - high
@@ -71,7 +71,9 @@ finding today, or the later step that will, by its subject.
      - 7 by 7 grids over 13 arcs took about 63 minutes per corner on one thread.
      - high
      - The grid starts at 5 by 5 and is fixed after one arc of the largest cell is timed.
-     - The characterisation step, which times one arc of iv_buf_24 first.
+     - One arc of iv_buf_24 takes about 50 s at each corner with the 5 by 5 grid, which puts the
+       full set at about 12 minutes on 2 cores (``doc/characterisation.md``). ``make test``
+       prints the char stage's time.
    * - R9
      - The studies ran as stretch rows on every landing, about 75 CPU-minutes for rows that gate
        nothing.
@@ -95,7 +97,9 @@ finding today, or the later step that will, by its subject.
      - medium
      - The low-swing levels are defined once as vdd expressions in ``signoff/ivlane.toml``, and
        characterisation reads the same entries.
-     - The iv_lsdrv_4 step.
+     - The iv_lsdrv_4 step. As groundwork, characterisation already reads its corners from
+       ``signoff/ivlane.toml`` through ``char/toml.tcl`` (``tests/toml.test``), which is where it
+       will read the ``levels`` entries.
    * - R13
      - An n-well island for MU0 and MU1 of iv_lsrcv_1 needs 1.8 um (NW.b1) to every other well
        in a 3.78 um row.
@@ -103,3 +107,52 @@ finding today, or the later step that will, by its subject.
      - The junction rows of S5 decide whether the island is needed. If it is, the cell grows.
      - The iv_lsrcv_1 step. ``tech/check_template.py`` already fails any NWell island or
        ThickGateOx region that reaches a side edge (``tests/test_template.py``).
+
+Second review
+-------------
+
+A second review of the plan and the specification found the cases below. Each held for the plan.
+The parts they concern are not built yet, so each case is a row of ``signoff/ivlane.spec.toml``
+or ``signoff/pending`` until its cell closes it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - A bit that idles leaves the clamp diode of iv_lsdrv_4 with nothing to supply its current,
+       so X keeps falling in subthreshold. A diode-connected sg13_lv_nmos of 4 um on 1 pF, started
+       at 0.6 V, reaches 0.356 V at 35 ns, 0.118 V at 35 us and 0.084 V at 100 us at tt (0.025 V at
+       100 us at ss and 125 C), below the 0.15 V floor of S1. S1 and S2 sample at 10 ns and S3
+       runs at 500 MHz, so none of them sees it, and Liberty timed from the 0.35 V level is
+       optimistic for the first edge after idle.
+     - high
+     - The clamps of iv_lsdrv_4 must hold their levels with a static bias, which counts in its
+       leakage. Rows ``lsdrv_idle_low``, ``lsdrv_idle_high`` (X after 100 us of idle) and
+       ``lsdrv_idle_first_edge`` (first edge after idle against Liberty) are added.
+     - The three rows, pending until the iv_lsdrv_4 step. The decay figures come from
+       ``benches/clamp_decay.sp``, run with ngspice 45 at both corners on 2026-12-19.
+   * - C2
+     - iv_lsrcv_1 is checked only while its boost is renewed every 2 ns. A bit held for 100 us
+       at ss and 125 C loses the boosted charge to leakage (1 nA on 10 fF is 0.1 V per us), and
+       X can leave its rail.
+     - high
+     - iv_lsrcv_1 must have a static path that holds X in both states. Rows ``lsrcv_hold_low``
+       and ``lsrcv_hold_high`` hold A at each low-swing level for 100 us before one edge.
+     - The two rows, pending until the iv_lsrcv_1 step.
+   * - C3
+     - Two iv_lsrcv_1 stacked in rows that share a VSS rail leave an NWell island 0.69 um of
+       height between NW.b1 (1.8 um) to the row above (its NWell starts at 3.39 um) and to the
+       mirrored island below, which leaves 0.07 um of PMOS diffusion inside the 0.31 um
+       enclosure. An island that passes alone fails DRC for a user who stacks the cell.
+     - high
+     - A cell with an island is two rows tall, with the island astride the central VSS rail,
+       and is checked abutted to itself on all four sides. This changes the template, so it gets
+       its own design review before iv_lsrcv_1 is drawn.
+     - ``todo:lsrcv_island_rows`` in ``signoff/pending``. The S5 junction rows decide first
+       whether the island is needed at all.

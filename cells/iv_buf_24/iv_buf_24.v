@@ -7,5 +7,9 @@ module iv_buf_24 (X, A);
   input A;
 
   buf (X, A);
+
+  specify
+    (A => X) = (0.3328, 0.3069);
+  endspecify
 endmodule
 `endcelldefine

@@ -13,7 +13,7 @@ taps under both rails, and have their rails and pins on Metal1.
 
 | cell | function | state |
 |---|---|---|
-| iv_buf_24 | X = A, 1.5 times the drive of sg13g2_buf_16 | drawn, clean in DRC, LVS, abutment and LEF |
+| iv_buf_24 | X = A, 1.5 times the drive of sg13g2_buf_16 | drawn and characterised at tt and ss |
 | iv_lsdrv_4 | low-swing driver, X held near Vtn and VDD - \|Vtp\| | not drawn yet |
 | iv_lsrcv_1 | bootstrapped low-to-full-swing restorer | not drawn yet |
 | iv_bufsl_8, iv_bufsl_4 | X = A and not SLEEP, with an sg13_hv_pmos header | not drawn yet |
@@ -28,13 +28,26 @@ Every item that is not met yet stands in `signoff/pending`, one row each with it
 
 | command | what it does |
 |---|---|
-| `make` | the main job: views, extraction, sign-off, characterisation, block, studies and datasheets |
-| `make test` | the test command: unit tests, views, template check, extraction and `signoff run`, whole |
+| `make` | the main job: views, extraction, characterisation, sign-off, block, studies and datasheets |
+| `make test` | the test command: unit tests, views, template check, extraction, characterisation and `signoff run`, whole |
 
-A stage that is not built yet (`make char`, `make block`, `make study`, `make datasheets`) stops with
-a message that names it, so `make` fails until those stages exist. Other targets are `make views`,
-`make extract`, `make signoff`, `make layouts` (runs every layout generator into `cells/`),
-`make update-views` (copies the built LEF over the committed one) and `make clean`.
+A stage that is not built yet (`make block`, `make datasheets`) stops with a message that names it,
+so `make` fails until those stages exist. Other targets are `make views`, `make extract`,
+`make char`, `make signoff`, `make study`, `make layouts` (runs every layout generator into
+`cells/`), `make update-views` (copies the built LEF, Liberty and Verilog over the committed ones)
+and `make clean`. `make -j 2` runs independent jobs side by side.
+
+## Views
+
+| view | committed file | written by |
+|---|---|---|
+| layout | `cells/CELL/CELL.mag` | by hand, or by `cells/CELL/gen.tcl` |
+| schematic | `cells/CELL/CELL.cdl` | by hand |
+| LEF | `cells/CELL/CELL.lef` | `magic/lef.tcl` |
+| Verilog | `cells/CELL/CELL.v` | function by hand, specify block by `char/verilog.tcl` |
+| Liberty | `lib/LIBRARY_CORNER.lib` | `char/liberty.tcl`, from ngspice runs ([characterisation](doc/characterisation.md)) |
+
+GDS and extracted netlists are built under `build/` and never committed.
 
 CI runs `.ci/run`, which installs what the tests use and runs `make test` with an empty HOME.
 

@@ -1,0 +1,70 @@
+# Characterisation
+
+Every cell is characterised with ngspice on the netlist that `signoff extract` writes
+(`build/extracted/CELL.spice`), because that is the netlist that signoff simulates again and
+rebuilds when it plants a fault. `make char` runs one ngspice process for each arc, cell and corner,
+plus one for the leakage of each cell and corner, and `make -j N` runs them side by side. Each job
+has its own folder `build/char/CORNER/CELL/JOB/` with its deck, its log and a `result.tcl` file,
+and each ngspice run uses one thread and seed 1.
+
+## Cell description
+
+Each cell has a `cells/CELL/cell.tcl` that sets the fields below.
+
+| field | contents |
+|---|---|
+| `cell(name)`, `cell(library)` | the cell and the library it goes in (`ivlane` or `ivlane_ls`) |
+| `cell(inputs)`, `cell(outputs)` | pin names |
+| `cell(functions)` | output pin and its Liberty function, in pairs |
+| `cell(arcs)` | one dict an arc: `related`, `output`, `sense` and, for a side input, `when` |
+| `cell(slews)` | input transitions in ns, 20% to 80% |
+| `cell(loads)` | output loads in pF |
+| `cell(settle)` | wait between the two input edges, in ns per pF of load |
+
+## Measurements
+
+Each grid point is one transient with a rising and a falling input edge, driven by a straight ramp
+whose 20% to 80% time is the table's slew, which is what signoff's `arcs` check drives. The input is
+held long enough for the output to settle, and the job fails if the output is more than 1% of the
+swing from its rail before or after an edge.
+
+| figure | definition |
+|---|---|
+| delay | input crossing 50% of VDD to output crossing 50% of VDD |
+| transition | output crossing 20% to 80% of VDD (80% to 20% when falling) |
+| internal energy | VDD times the supply current integrated over the edge's half of the run, less the leakage over that time and less the load's CL x VDD x Vswing where the edge charges the load |
+| input capacitance | charge that the input source delivers on one edge, over the swing; the Liberty value is the greatest over the grid |
+| leakage | VDD times the supply current at the operating point of each input state |
+
+Two hand calculations in `tests/char.test` hold these definitions. An ideal switch that charges
+1 pF from 1.2 V up to 0.8 V must draw CL x VDD x Vswing (0.96 pJ) from the supply, and a cell made
+of ideal switches, a 10 fF input capacitor and a 1 Mohm resistor must give the RC delays and
+transitions, 10 fF of input capacitance and V / R of leakage, each within 2%.
+
+`char/liberty.tcl` writes `build/views/LIBRARY_CORNER.lib` with the kit's units and thresholds and
+the operating conditions of the locked corners. `char/verilog.tcl` writes the specify block of
+`build/views/CELL.v` from the typical Liberty, taking each arc's delays at the middle point of its
+tables. `make update-views` copies the built views over the committed ones (`lib/` and `cells/`),
+and `signoff run` holds the two equal through its `rebuilt` entries.
+
+## Run time and grid
+
+The grid starts at 5 slews by 5 loads. The table below gives the time of one arc of iv_buf_24, the
+largest cell drawn so far (60 transistors after extraction), with 25 points.
+
+| corner | one arc, 25 points | per point |
+|---|---|---|
+| typ_1p20V_25C | 50.8 s | 2.0 s |
+| slow_1p08V_125C | 49.0 s | 2.0 s |
+
+These times come from `make -j2 char` on 2026-12-19, on the tree of commit 9a11592 with the
+characterisation code added, with the two corners running side by side. The transient step is a
+fifth of the input ramp, held between 5 ps and 10 ps. A run at 1 ps moved the delays by less than
+0.5 ps.
+
+The full set is expected to hold about 14 arcs (two each for iv_bufsl_8, iv_bufsl_4 and iv_bsdrv_4,
+three for iv_lsdrva_4 and one for each other cell), or 28 arc jobs at two corners. At the time of
+iv_buf_24 that is about 23 minutes of ngspice time, or about 12 minutes on 2 cores, inside the
+15 minutes that the characterisation stage may take. The grid therefore stays at 5 by 5. A cell
+whose table bends more sharply gets more points where it bends, and smaller cells are expected to
+run faster than iv_buf_24.
