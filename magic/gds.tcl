@@ -9,6 +9,10 @@ if {![file exists $source]} {
 }
 file mkdir [file dirname $output]
 
+# Read without file locks, because parallel jobs open the same .mag and a
+# read-only copy makes Magic write LEF without its header
+locking disable
+
 # Read the layout and write the stream
 load $source -silent
 select top cell
