@@ -71,9 +71,9 @@ finding today, or the later step that will, by its subject.
      - 7 by 7 grids over 13 arcs took about 63 minutes per corner on one thread.
      - high
      - The grid starts at 5 by 5 and is fixed after one arc of the largest cell is timed.
-     - One arc of iv_buf_24 takes about 50 s at each corner with the 5 by 5 grid, which puts the
-       full set at about 12 minutes on 2 cores (``doc/characterisation.md``). ``make test``
-       prints the char stage's time.
+     - One arc of iv_buf_24 takes 27 s at each corner with the 5 by 5 grid (about 50 s on a
+       loaded machine), which puts the full set at 7 to 12 minutes on 2 cores
+       (``doc/characterisation.md``). ``make test`` prints the char stage's time.
    * - R9
      - The studies ran as stretch rows on every landing, about 75 CPU-minutes for rows that gate
        nothing.

@@ -54,17 +54,18 @@ largest cell drawn so far (60 transistors after extraction), with 25 points.
 
 | corner | one arc, 25 points | per point |
 |---|---|---|
-| typ_1p20V_25C | 50.8 s | 2.0 s |
-| slow_1p08V_125C | 49.0 s | 2.0 s |
+| typ_1p20V_25C | 26.8 s | 1.1 s |
+| slow_1p08V_125C | 27.9 s | 1.1 s |
 
-These times come from `make -j2 char` on 2026-12-19, on the tree of commit 9a11592 with the
-characterisation code added, with the two corners running side by side. The transient step is a
-fifth of the input ramp, held between 5 ps and 10 ps. A run at 1 ps moved the delays by less than
-0.5 ps.
+These times come from `.ci/run` on a clean clone of commit 4f8e284 on 2026-12-19, where
+`make -j2 test` ran the two corners side by side on an otherwise idle machine. The same jobs took
+about 50 s each while other simulations shared the cores. The transient step is a fifth of the
+input ramp, held between 5 ps and 10 ps. A run at 1 ps moved the delays by less than 0.5 ps.
 
 The full set is expected to hold about 14 arcs (two each for iv_bufsl_8, iv_bufsl_4 and iv_bsdrv_4,
 three for iv_lsdrva_4 and one for each other cell), or 28 arc jobs at two corners. At the time of
-iv_buf_24 that is about 23 minutes of ngspice time, or about 12 minutes on 2 cores, inside the
-15 minutes that the characterisation stage may take. The grid therefore stays at 5 by 5. A cell
+iv_buf_24 that is about 13 minutes of ngspice time, or about 7 minutes on 2 cores, and about
+12 minutes on 2 cores at the loaded figure, inside the 15 minutes that the characterisation stage
+may take. The grid therefore stays at 5 by 5. A cell
 whose table bends more sharply gets more points where it bends, and smaller cells are expected to
 run faster than iv_buf_24.

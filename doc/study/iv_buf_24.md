@@ -40,7 +40,6 @@ Note that iv_buf_24 is simulated from the netlist that sign-off extracts
 from the kit's schematic netlist, which has none, so its figures leave out the load of its own
 wiring.
 
-These figures were made by `tclsh study/iv_buf_24.tcl` from an uncommitted tree (on commit 9a11592)
-on Sat Dec 19 19:24:38 UTC 2026. You can run the same command from the project root once `make
-extract` has written the extracted netlist. The deck and the ngspice log are left in
-build/study/iv_buf_24.
+These figures were made by `tclsh study/iv_buf_24.tcl` at commit 4f8e284 on Sat Dec 19 19:30:44 UTC
+2026. You can run the same command from the project root once `make extract` has written the
+extracted netlist. The deck and the ngspice log are left in build/study/iv_buf_24.
