@@ -94,31 +94,26 @@ proc measure::settled {name value target swing limit} {
     return $error
 }
 
-# Greatest and mean of a list
-proc measure::greatest {values} {
+# Greatest, least and mean of a list
+proc measure::extreme {values comparison} {
     if {[llength $values] == 0} {
         error "measure: no values"
     }
-    set greatest [number value [lindex $values 0]]
+    set found [number value [lindex $values 0]]
     foreach value $values {
-        if {[number value $value] > $greatest} {
-            set greatest $value
+        if {[expr [list [number value $value] $comparison $found]]} {
+            set found $value
         }
     }
-    return $greatest
+    return $found
+}
+
+proc measure::greatest {values} {
+    return [extreme $values >]
 }
 
 proc measure::least {values} {
-    if {[llength $values] == 0} {
-        error "measure: no values"
-    }
-    set least [number value [lindex $values 0]]
-    foreach value $values {
-        if {[number value $value] < $least} {
-            set least $value
-        }
-    }
-    return $least
+    return [extreme $values <]
 }
 
 proc measure::mean {values} {
