@@ -13,15 +13,18 @@ MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/ivlane.toml
 
-CELLS := iv_buf_24
+# Cells, corners, libraries and characterisation jobs, as char/char.tcl reads them from the
+# configuration. A failed read stops make, because an empty list would pass every stage.
+define configured
+$(shell tclsh char/char.tcl $(1))$(if $(filter 0,$(.SHELLSTATUS)),,$(error char/char.tcl $(1) failed))
+endef
+CELLS := $(call configured,cells)
+JOBS := $(call configured,jobs)
+CORNERS := $(call configured,corners)
+LIBRARIES := $(call configured,libraries)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/views/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-
-# Characterisation jobs, corners and libraries, as char/char.tcl reads them from the configuration
-JOBS := $(shell tclsh char/char.tcl jobs)
-CORNERS := $(shell tclsh char/char.tcl corners)
-LIBRARIES := $(shell tclsh char/char.tcl libraries)
 TYPICAL := $(firstword $(CORNERS))
 RESULTS := $(JOBS:%=build/char/%/result.tcl)
 LIBERTY := $(foreach library,$(LIBRARIES),$(CORNERS:%=build/views/$(library)_%.lib))

@@ -4,7 +4,7 @@
 #   tclsh char/char.tcl arc CELL CORNER ARC
 #   tclsh char/char.tcl leakage CELL CORNER
 #   tclsh char/char.tcl job CORNER/CELL/ARC
-#   tclsh char/char.tcl jobs | corners | libraries
+#   tclsh char/char.tcl cells | jobs | corners | libraries
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char/spice.tcl]
@@ -292,10 +292,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                     run_arc $cell $corner $arc
                 }
             }
+            cells {puts [join [cells::names] \n]}
             jobs {puts [join [cells::jobs] \n]}
             corners {puts [join [cells::corner_names] \n]}
             libraries {puts [join [lsort -unique [lmap cell [cells::names] {dict get [cells::describe $cell] library}]] \n]}
-            default {error "usage: char.tcl arc CELL CORNER ARC | leakage CELL CORNER | job CORNER/CELL/ARC | jobs | corners | libraries"}
+            default {error "usage: char.tcl arc CELL CORNER ARC | leakage CELL CORNER | job CORNER/CELL/ARC | cells | jobs | corners | libraries"}
         }
     } message]} {
         puts stderr "char: $message"
