@@ -43,9 +43,19 @@ foreach path [lsort [glob -nocomplain tests/*.test]] {
         continue
     }
     incr passed $ok
-    foreach name [regexp -all -inline -line {^==== (\S+) FAILED} $output] {
-        if {[string match "==== *" $name]} continue
+
+    # Name each failing case once, and count any failure that no name accounts for
+    set names {}
+    foreach {line name} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
+        if {$name ni $names} {
+            lappend names $name
+        }
+    }
+    foreach name $names {
         fail "$path:$name"
+    }
+    for {set extra [llength $names]} {$extra < $bad} {incr extra} {
+        fail "$path:unnamed-$extra"
     }
     if {$skipped > 0} {
         fail "$path:skipped"
