@@ -29,7 +29,7 @@ TYPICAL := $(firstword $(CORNERS))
 RESULTS := $(JOBS:%=build/char/%/result.tcl)
 LIBERTY := $(foreach library,$(LIBRARIES),$(CORNERS:%=build/views/$(library)_%.lib))
 VERILOG := $(CELLS:%=build/views/%.v)
-CHAR_CODE := char/char.tcl char/cells.tcl char/spice.tcl char/measure.tcl char/toml.tcl
+CHAR_CODE := char/char.tcl char/cells.tcl char/spice.tcl char/measure.tcl char/config.tcl char/config.py
 
 # Run a stage and print its elapsed time
 define timed
@@ -109,7 +109,7 @@ build/char/%/result.tcl: build/extracted/$$(word 2,$$(subst /, ,$$*)).spice cell
 	tclsh char/char.tcl job $*
 
 define liberty_rule
-build/views/$(1)_$(2).lib: $$(filter build/char/$(2)/%,$$(RESULTS)) char/liberty.tcl $$(LEF)
+build/views/$(1)_$(2).lib: $$(filter build/char/$(2)/%,$$(RESULTS)) char/liberty.tcl char/report.tcl $$(LEF)
 	tclsh char/liberty.tcl $(1) $(2) $$@
 endef
 $(foreach library,$(LIBRARIES),$(foreach corner,$(CORNERS),$(eval $(call liberty_rule,$(library),$(corner)))))
@@ -125,8 +125,15 @@ update-views: $(LEF) $(LIBERTY) $(VERILOG)
 	done
 	@for path in $(LIBERTY); do cp $$path lib/; echo "update-views: lib/$$(basename $$path)"; done
 
+# Kit cells that the studies compare against, extracted as the project's own are
+KIT_CELLS := sg13g2_buf_16 sg13g2_inv_4
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+
+$(KIT_EXTRACTED) &: signoff/kit.toml
+	signoff extract signoff/kit.toml $(KIT_CELLS)
+
 # Studies, outside CI
-study: $(EXTRACTED)
+study: $(EXTRACTED) $(KIT_EXTRACTED)
 	tclsh study/iv_buf_24.tcl
 
 # Stages that are not built yet

@@ -1,5 +1,9 @@
 # Cell descriptions, corners and result files
 
+# Load the configuration reader here, because char/char.tcl and char/liberty.tcl both source
+# this file
+source [file join [file dirname [file normalize [info script]]] config.tcl]
+
 namespace eval cells {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable config_path signoff/ivlane.toml
@@ -13,7 +17,7 @@ proc cells::config {} {
     if {![info exists config]} {
         set here [pwd]
         cd $root
-        set status [catch {toml::load_config $config_path} result]
+        set status [catch {::config::load $config_path} result]
         cd $here
         if {$status} {
             error $result
@@ -34,7 +38,7 @@ proc cells::names {} {
 
 # One corner of the configuration
 proc cells::corner {name} {
-    foreach corner [toml::corners [config]] {
+    foreach corner [::config::corners [config]] {
         if {[dict get $corner name] eq $name} {
             foreach key {process vdd temp} {
                 if {![dict exists $corner $key]} {
@@ -48,7 +52,7 @@ proc cells::corner {name} {
 }
 
 proc cells::corner_names {} {
-    return [lmap corner [toml::corners [config]] {dict get $corner name}]
+    return [lmap corner [::config::corners [config]] {dict get $corner name}]
 }
 
 # Read cells/CELL/cell.tcl into a dict

@@ -9,7 +9,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char/spice.tcl]
 source [file join $root char/measure.tcl]
-source [file join $root char/toml.tcl]
 source [file join $root char/cells.tcl]
 
 # Thresholds and limits

@@ -4,9 +4,9 @@
 #   tclsh char/liberty.tcl LIBRARY CORNER OUTPUT
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root char/toml.tcl]
 source [file join $root char/cells.tcl]
 source [file join $root char/measure.tcl]
+source [file join $root char/report.tcl]
 
 proc number {value} {
     return [format %.6g $value]
@@ -47,16 +47,7 @@ proc when_text {inputs state} {
 # Cell area from the committed LEF
 proc lef_area {name} {
     global root
-    set path [file join $root cells $name $name.lef]
-    if {![file exists $path]} {
-        error "liberty: no LEF $path"
-    }
-    set file [open $path r]
-    set text [read $file]
-    close $file
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> width height]} {
-        error "liberty: $path has no SIZE"
-    }
+    lassign [report::lef_size [file join $root cells $name $name.lef] $name] width height
     return [expr {$width * $height}]
 }
 

@@ -94,6 +94,24 @@ proc measure::settled {name value target swing limit} {
     return $error
 }
 
+# Check that a node swung from rail to rail
+#
+# An overshoot past a rail counts as reaching it, so the extremes are clipped
+# to the rails before they are compared.
+proc measure::full_swing {name top bottom low high limit} {
+    number "top of $name" $top
+    number "bottom of $name" $bottom
+    number "lower rail of $name" $low
+    number "upper rail of $name" $high
+    if {$high <= $low} {
+        error "measure: the rails of $name are $low V and $high V"
+    }
+    set swing [expr {$high - $low}]
+    settled "top of $name" [expr {min($top, $high)}] $high $swing $limit
+    settled "bottom of $name" [expr {max($bottom, $low)}] $low $swing $limit
+    return $swing
+}
+
 # Greatest, least and mean of a list
 proc measure::extreme {values comparison} {
     if {[llength $values] == 0} {

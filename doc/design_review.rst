@@ -83,8 +83,9 @@ finding today, or the later step that will, by its subject.
    * - R10
      - One step held five cells, two faults, three spec rows and a new corner.
      - medium
-     - One issue per cell or study. The fast corner waits until CI time allows it.
-     - The order of work in the plan.
+     - One issue per cell or study. The fast corner waited until CI time allowed it, and R15
+       later made it necessary.
+     - The order of work in the plan. The fast corner is characterised since revision 3 (R15).
    * - R11
      - An sg13_hv_pmos header that carries the output stage's peak current is over 100 um wide.
      - medium
@@ -98,8 +99,8 @@ finding today, or the later step that will, by its subject.
      - The low-swing levels are defined once as vdd expressions in ``signoff/ivlane.toml``, and
        characterisation reads the same entries.
      - The iv_lsdrv_4 step. As groundwork, characterisation already reads its corners from
-       ``signoff/ivlane.toml`` through ``char/toml.tcl`` (``tests/toml.test``), which is where it
-       will read the ``levels`` entries.
+       ``signoff/ivlane.toml``, through Python's tomllib (``char/config.py``, tested in
+       ``tests/config.test``), which is where it will read the ``levels`` entries.
    * - R13
      - An n-well island for MU0 and MU1 of iv_lsrcv_1 needs 1.8 um (NW.b1) to every other well
        in a 3.78 um row.
@@ -154,5 +155,89 @@ or ``signoff/pending`` until its cell closes it.
      - A cell with an island is two rows tall, with the island astride the central VSS rail,
        and is checked abutted to itself on all four sides. This changes the template, so it gets
        its own design review before iv_lsrcv_1 is drawn.
-     - ``todo:lsrcv_island_rows`` in ``signoff/pending``. The S5 junction rows decide first
-       whether the island is needed at all.
+     - Revision 3 drops the island (below), so the S5 junction rows cover this case.
+
+Revision 3 of the plan
+----------------------
+
+Revision 3 answers the three cases of the second review as follows. The rows it names are in
+``signoff/ivlane.spec.toml`` and stay on ``signoff/pending`` until their cell is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - id
+     - answer in revision 3
+     - covered by
+   * - C1
+     - Each clamp of iv_lsdrv_4 gets a small static bias (0.06 to 0.14 uA a lane in the review's
+       estimate), so an idle line holds its level. The bias counts in the cell's leakage.
+       Row S11 holds X within the S1 and S2 bounds after 100 us of idle and bounds the first edge
+       after it at 1.05 times its Liberty delay.
+     - The iv_lsdrv_4 circuit step (bias sized on the schematic, S11 held there) and the layout
+       step (S11 binding on the extracted netlist).
+   * - C2
+     - iv_lsrcv_1 gets a weak static path that holds X in either state while A is constant.
+       Row S12 holds A at each low-swing level for 100 us at every corner before the next edge.
+     - The iv_lsrcv_1 circuit step (S12 on the schematic) and its layout step.
+   * - C3
+     - No cell of this release has an NWell island. Every PMOS sits in the row's NWell, and a
+       boosted node may touch a PMOS diffusion only while it stays within VDD + 0.3 V at every
+       stress point. A circuit that cannot meet that bound keeps its stress rows pending with
+       the measured figures, and a two-row cell would get its own design review before it is
+       drawn. The same bound replaces the own NWell of R6 and the wider cell of R13.
+     - The junction rows of S5 (``todo:spec_stress``) in the iv_lsrcv_1 and iv_bsdrv_4 steps, and
+       ``tech/check_template.py``, which fails any NWell island or ThickGateOx region that reaches
+       a side edge.
+
+Review of revision 3
+--------------------
+
+A fresh review of revision 3 ran clamp-level decks at tt, ss and ff over -40 to 125 C and 1.08 to
+1.32 V, a transient of the iv_bsdrv_4 boost path at the thesis's sizes, and a C-V run of an NMOS
+capacitor. Its three cases are below, with the fix now in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R14
+     - A Cb of iv_lsrcv_1 fed by the line step and sized to lift nodes 1 and 2 to VDD needs a
+       coupling ratio of 0.67 at tt and 0.72 at ss. At tt, 125 C and 1.32 V the line's step is
+       0.819 V, so node 2 ends 0.32 to 0.35 V above VDD, past the 0.3 V bound on MU0 and MU1. An
+       NMOS in place of MU1 stops a threshold below its gate, so MU4 is never cut off.
+     - high
+     - The boost has a window. Node 2 must come within 0.1 V of VDD at tt and ss, and every
+       boosted PMOS diffusion must stay within VDD + 0.3 V at every stress point. Cb is fed from
+       an internal full-swing node, whose step follows VDD, and the schematic must show the window
+       open before the layout is drawn.
+     - The iv_lsrcv_1 circuit step (window on the schematic at every corner, S5 junction rows) and
+       its layout step (S5 on the extracted netlist).
+   * - R15
+     - signoff's ``at`` sets only temperature, vdd and load, so the stress rows saw only the tt
+       and ss models. At ff, 125 C and 1.32 V the clamped line steps 0.944 V, which closes the
+       R14 window and forward-biases MU0 and MU1 by 0.45 V on a fast wafer. A stress bench driven
+       from the ``levels`` expressions sees only a 0.62 V step.
+     - high
+     - The fast corner fast_1p32V_m40C joins the lock, so every cell gets fast Liberty and every
+       row runs there. Stress rows run at every corner with vdd 1.32 V at -40 and 125 C, driven
+       by iv_lsdrv_4 through the S4 wire model.
+     - The lock's third corner, characterised for iv_buf_24 since revision 3
+       (``lib/ivlane_fast_1p32V_m40C.lib``, held by signoff's liberty, arcs and rebuilt checks).
+       The stress benches come with the iv_lsrcv_1 and iv_bsdrv_4 circuit steps.
+   * - R16
+     - The plan's swap of the boosted PMOS devices of iv_bsdrv_4 (M5, M13, M25, M26) for NMOS
+       left the gate of M1 at 0.18 to 0.21 V, because an NMOS with its gate at VDD drains the
+       plate of Cb. At the thesis's sizes the plates peak at VDD + 0.2 V at 1.32 V.
+     - medium
+     - M5, M13, M25 and M26 stay PMOS in the row's NWell, and Cb is sized so that plates and
+       boosted gates peak at most 0.3 V above VDD at 1.32 V on the extracted netlist. Before the
+       layout, the schematic must show that cutting Cb moves each boosted-edge S6 row by more
+       than 10%.
+     - The iv_bsdrv_4 step (S5 and S6 rows, and F3 with one entry per boosted-edge row).

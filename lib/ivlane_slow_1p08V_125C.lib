@@ -44,9 +44,9 @@ library (ivlane_slow_1p08V_125C) {
   }
   cell (iv_buf_24) {
     area : 61.6896;
-    cell_leakage_power : 9962.85;
+    cell_leakage_power : 9962.8;
     leakage_power () {
-      value : 12556.2;
+      value : 12556.1;
       when : "!A";
     }
     leakage_power () {
@@ -55,9 +55,9 @@ library (ivlane_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0243554;
+      capacitance : 0.0243453;
       rise_capacitance : 0.0243256;
-      fall_capacitance : 0.0243554;
+      fall_capacitance : 0.0243453;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -73,44 +73,44 @@ library (ivlane_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0717939, 0.182097, 0.362003, 0.86114, 1.38089", \
-            "0.107876, 0.217713, 0.397819, 0.897054, 1.41682", \
-            "0.193041, 0.306521, 0.486146, 0.98538, 1.50517", \
-            "0.36127, 0.50169, 0.67837, 1.17493, 1.69358", \
-            "0.489, 0.66076, 0.83687, 1.33071, 1.84835" \
+            "0.0730179, 0.18476, 0.366586, 0.871018, 1.39627", \
+            "0.108995, 0.220305, 0.402307, 0.906827, 1.4321", \
+            "0.19424, 0.309145, 0.49073, 0.99526, 1.52055", \
+            "0.36286, 0.50457, 0.68323, 1.18514, 1.70931", \
+            "0.49089, 0.66384, 0.84191, 1.3411, 1.86428" \
           );
         }
         rise_transition (table_iv_buf_24) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0221381, 0.161379, 0.417909, 1.13238, 1.87674", \
-            "0.022981, 0.161477, 0.417925, 1.13241, 1.87676", \
-            "0.035921, 0.162494, 0.417942, 1.13242, 1.87675", \
-            "0.07943, 0.18061, 0.42344, 1.13385, 1.87719", \
-            "0.12004, 0.21298, 0.43474, 1.13845, 1.87983" \
+            "0.0224167, 0.163784, 0.423914, 1.14859, 1.90354", \
+            "0.023368, 0.163842, 0.423946, 1.1486, 1.90355", \
+            "0.036371, 0.16487, 0.423942, 1.1486, 1.90354", \
+            "0.07962, 0.18274, 0.42936, 1.15001, 1.90397", \
+            "0.12038, 0.21494, 0.44048, 1.15452, 1.90656" \
           );
         }
         cell_fall (table_iv_buf_24) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0809886, 0.181425, 0.332438, 0.749596, 1.18367", \
-            "0.115869, 0.216086, 0.367243, 0.78451, 1.21864", \
-            "0.200865, 0.30547, 0.456253, 0.87353, 1.30774", \
-            "0.36142, 0.49286, 0.64306, 1.05812, 1.49089", \
-            "0.47451, 0.63383, 0.78696, 1.1995, 1.63167" \
+            "0.0821534, 0.184222, 0.337494, 0.760793, 1.20123", \
+            "0.116947, 0.218803, 0.372204, 0.795626, 1.23613", \
+            "0.201942, 0.308141, 0.461218, 0.88469, 1.32531", \
+            "0.36281, 0.49574, 0.64824, 1.06954, 1.50878", \
+            "0.47613, 0.63691, 0.79224, 1.21102, 1.64968" \
           );
         }
         fall_transition (table_iv_buf_24) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0250271, 0.133996, 0.333809, 0.892994, 1.47569", \
-            "0.025872, 0.134087, 0.33384, 0.893019, 1.47571", \
-            "0.037799, 0.136169, 0.333944, 0.893023, 1.47572", \
-            "0.0827, 0.16121, 0.34372, 0.89584, 1.47684", \
-            "0.124, 0.19679, 0.36015, 0.90262, 1.48135" \
+            "0.0255039, 0.136486, 0.340136, 0.910206, 1.50425", \
+            "0.026099, 0.136553, 0.340155, 0.91022, 1.50425", \
+            "0.038011, 0.138613, 0.340273, 0.91021, 1.50425", \
+            "0.08288, 0.16345, 0.34987, 0.91298, 1.50533", \
+            "0.12423, 0.19879, 0.36606, 0.91962, 1.50975" \
           );
         }
       }
@@ -120,22 +120,22 @@ library (ivlane_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0654943, 0.075305, 0.0762736, 0.0758529, 0.0747766", \
-            "0.0637726, 0.0729011, 0.0747164, 0.0748466, 0.0739323", \
-            "0.0647998, 0.0704329, 0.0731338, 0.074452, 0.0740669", \
-            "0.081743, 0.0783876, 0.0807678, 0.0831875, 0.0838824", \
-            "0.108885, 0.0954207, 0.0968504, 0.0991513, 0.10017" \
+            "0.0654575, 0.0750328, 0.0759064, 0.0752373, 0.0738262", \
+            "0.0637341, 0.0727953, 0.0744896, 0.0743498, 0.0731115", \
+            "0.0647678, 0.0703789, 0.0729934, 0.0740848, 0.0734081", \
+            "0.0817338, 0.0783498, 0.0806814, 0.0829931, 0.0835692", \
+            "0.108839, 0.095344, 0.0967424, 0.0989461, 0.0999002" \
           );
         }
         fall_power (energy_iv_buf_24) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0941103, 0.103824, 0.104822, 0.105266, 0.105389", \
-            "0.0923068, 0.101372, 0.102955, 0.103727, 0.104038", \
-            "0.0937718, 0.0997934, 0.102398, 0.104002, 0.104614", \
-            "0.111791, 0.107163, 0.109747, 0.112015, 0.112878", \
-            "0.138777, 0.123553, 0.12516, 0.127429, 0.12835" \
+            "0.0940696, 0.103687, 0.10467, 0.105124, 0.105254", \
+            "0.092368, 0.101292, 0.102839, 0.10365, 0.103967", \
+            "0.0937792, 0.0997596, 0.102311, 0.103936, 0.10461", \
+            "0.111755, 0.107133, 0.10968, 0.111905, 0.112797", \
+            "0.138701, 0.123485, 0.12506, 0.12727, 0.128166" \
           );
         }
       }

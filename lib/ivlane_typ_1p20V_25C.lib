@@ -44,20 +44,20 @@ library (ivlane_typ_1p20V_25C) {
   }
   cell (iv_buf_24) {
     area : 61.6896;
-    cell_leakage_power : 1794.48;
+    cell_leakage_power : 1794.49;
     leakage_power () {
-      value : 2209.84;
+      value : 2209.85;
       when : "!A";
     }
     leakage_power () {
-      value : 1379.12;
+      value : 1379.14;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0254041;
-      rise_capacitance : 0.0254041;
-      fall_capacitance : 0.0253933;
+      capacitance : 0.0254457;
+      rise_capacitance : 0.0254064;
+      fall_capacitance : 0.0254457;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -73,44 +73,44 @@ library (ivlane_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0469907, 0.117457, 0.232191, 0.550394, 0.881729", \
-            "0.081152, 0.151305, 0.266148, 0.584462, 0.915823", \
-            "0.142871, 0.21869, 0.332845, 0.650763, 0.98206", \
-            "0.25936, 0.35689, 0.46904, 0.78495, 1.11544", \
-            "0.34888, 0.46818, 0.58346, 0.89829, 1.22802" \
+            "0.0481429, 0.120047, 0.23661, 0.559924, 0.896574", \
+            "0.082233, 0.153788, 0.270512, 0.59391, 0.93059", \
+            "0.144187, 0.221392, 0.337443, 0.660483, 0.9971", \
+            "0.26124, 0.35994, 0.47401, 0.79509, 1.13091", \
+            "0.3512, 0.47162, 0.5887, 0.90863, 1.2437" \
           );
         }
         rise_transition (table_iv_buf_24) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0143414, 0.104035, 0.26985, 0.731831, 1.21315", \
-            "0.016478, 0.104172, 0.269903, 0.731872, 1.21318", \
-            "0.029734, 0.106548, 0.270346, 0.731856, 1.21319", \
-            "0.06205, 0.12532, 0.27618, 0.73405, 1.21424", \
-            "0.09289, 0.15581, 0.28928, 0.73906, 1.21735" \
+            "0.0144553, 0.106375, 0.27588, 0.748124, 1.2401", \
+            "0.016596, 0.106427, 0.275916, 0.748132, 1.24011", \
+            "0.029677, 0.108959, 0.276373, 0.748115, 1.2401", \
+            "0.06228, 0.12747, 0.28203, 0.75024, 1.24116", \
+            "0.0932, 0.15759, 0.29484, 0.75508, 1.24414" \
           );
         }
         cell_fall (table_iv_buf_24) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0540433, 0.115788, 0.2064, 0.45632, 0.716376", \
-            "0.086944, 0.148618, 0.239333, 0.489307, 0.74938", \
-            "0.147823, 0.216356, 0.306912, 0.55628, 0.81622", \
-            "0.2534, 0.34333, 0.43496, 0.68272, 0.94189", \
-            "0.32634, 0.436, 0.53456, 0.7826, 1.04109" \
+            "0.0551573, 0.118491, 0.211286, 0.467168, 0.733417", \
+            "0.08798, 0.15123, 0.244111, 0.500051, 0.766317", \
+            "0.149036, 0.219052, 0.311815, 0.567175, 0.83332", \
+            "0.25496, 0.34632, 0.44012, 0.69389, 0.95929", \
+            "0.3282, 0.43926, 0.53983, 0.79373, 1.05842" \
           );
         }
         fall_transition (table_iv_buf_24) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0160731, 0.081752, 0.202035, 0.539646, 0.891489", \
-            "0.017253, 0.081985, 0.20213, 0.539671, 0.891516", \
-            "0.031137, 0.086931, 0.203341, 0.539672, 0.891526", \
-            "0.06504, 0.11174, 0.2143, 0.54398, 0.89397", \
-            "0.09628, 0.14407, 0.23371, 0.55191, 0.89913" \
+            "0.0167139, 0.084225, 0.208423, 0.557001, 0.920319", \
+            "0.017963, 0.084371, 0.208469, 0.556991, 0.920328", \
+            "0.031527, 0.089404, 0.209667, 0.557019, 0.920317", \
+            "0.06525, 0.11372, 0.22036, 0.56117, 0.92269", \
+            "0.09653, 0.14575, 0.23926, 0.56865, 0.92758" \
           );
         }
       }
@@ -120,22 +120,22 @@ library (ivlane_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0818343, 0.0938846, 0.095432, 0.0959911, 0.0961059", \
-            "0.0790143, 0.0874403, 0.0903677, 0.0917787, 0.0921096", \
-            "0.0867394, 0.0899736, 0.0935467, 0.0961817, 0.0969445", \
-            "0.13359, 0.116708, 0.118706, 0.121678, 0.122968", \
-            "0.19933, 0.162915, 0.162465, 0.164536, 0.165827" \
+            "0.081642, 0.093305, 0.094712, 0.0952111, 0.0953019", \
+            "0.0788846, 0.0873611, 0.0900797, 0.0913587, 0.0916416", \
+            "0.086658, 0.0898872, 0.0933067, 0.0957257, 0.0964045", \
+            "0.13348, 0.116534, 0.118454, 0.121234, 0.122404", \
+            "0.199045, 0.16253, 0.161949, 0.163816, 0.164975" \
           );
         }
         fall_power (energy_iv_buf_24) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.117764, 0.130077, 0.131461, 0.132015, 0.132132", \
-            "0.115573, 0.126854, 0.129428, 0.13055, 0.130895", \
-            "0.125273, 0.128193, 0.131758, 0.133951, 0.134534", \
-            "0.174779, 0.15525, 0.157677, 0.160519, 0.161574", \
-            "0.241106, 0.201432, 0.201478, 0.203779, 0.204922" \
+            "0.117726, 0.129831, 0.131178, 0.131704, 0.131824", \
+            "0.115591, 0.126696, 0.129172, 0.130262, 0.130571", \
+            "0.125275, 0.128125, 0.131593, 0.133696, 0.134255", \
+            "0.174595, 0.155092, 0.157449, 0.160172, 0.161171", \
+            "0.240731, 0.201077, 0.200987, 0.203091, 0.204161" \
           );
         }
       }

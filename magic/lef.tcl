@@ -16,7 +16,7 @@ locking disable
 # Read the layout and write the abstract
 load $source -silent
 select top cell
-lef write $output -toplayer
+lef write $output -toplayer -nomaster
 if {![file exists $output]} {
     puts stderr "lef: magic wrote no $output"
     exit 1

@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 cd [file dirname [file dirname [file normalize [info script]]]]
 source study/iv_buf_24.tcl
-puts "study.test: figures, table, text and netlist readers of study/iv_buf_24.tcl"
+puts "study.test: figures, deck, table and text of study/iv_buf_24.tcl"
 
 set cases tests/cases/study
 
@@ -120,7 +120,7 @@ test missing-level {a leakage level with no measures fails} -body {
 
 test garbled-top {a top level that is no number fails} -body {
     figures [transient {iv_buf_24 1.0} top 1.2x] [rest]
-} -returnCodes error -match glob -result {measure: top is not a finite number*}
+} -returnCodes error -match glob -result {measure: top of X is not a finite number*}
 
 test log-to-figures {echo lines of a log are read into figures} -body {
     set log {}
@@ -152,7 +152,7 @@ test log-empty-value {the echo of a failed measure, which has no value, fails} -
 # Deck
 
 test deck-echoes {the deck echoes every measure of each cell, load and leakage level} -body {
-    set deck [deck_text netlist.spice cells.spice]
+    set deck [deck_text {a.spice b.spice c.spice}]
     set missing {}
     foreach cell {iv_buf_24 sg13g2_buf_16} {
         foreach load {1.0 4.8} {
@@ -185,55 +185,67 @@ test table-missing-figure {the table refuses a missing figure} -body {
     set figures [figures [transient] [rest]]
     dict unset figures sg13g2_buf_16 internal,4.8
     table_text $figures
-} -returnCodes error -result {no figure internal,4.8 for sg13g2_buf_16}
+} -returnCodes error -result {report: no figure internal,4.8 for sg13g2_buf_16}
 
 test table-garbled-figure {the table refuses a figure that is no number} -body {
     set figures [figures [transient] [rest]]
     dict set figures iv_buf_24 leak,low n/a
     table_text $figures
-} -returnCodes error -match glob -result {measure: iv_buf_24 leak,low is not a finite number*}
+} -returnCodes error -result {report: figure leak,low of iv_buf_24 is not a finite number (n/a)}
 
-test paragraph-units {a number stays on the line of its unit} -body {
-    paragraph "[string repeat x 94] at 4.8 pF"
-} -result "[string repeat x 94] at\n4.8 pF\n"
+test deck-netlists {the deck includes the extracted netlists and no other cells} -body {
+    set env(PDK_ROOT) /opt/pdk
+    set deck [deck_text {a.spice b.spice c.spice}]
+    list [regexp -all -inline -line {^\.include .*$} $deck] [string match *sg13g2_stdcell* $deck]
+} -result {{{.include "a.spice"} {.include "b.spice"} {.include "c.spice"}} 0}
 
-test paragraph-width {no line passes 100 columns} -body {
-    set widths {}
-    foreach line [split [paragraph [string repeat "word " 60]] \n] {
-        lappend widths [expr {[string length $line] <= 100}]
-    }
-    lsort -unique $widths
-} -result 1
+test deck-pulse {the source starts at the first period and each run alters it} -body {
+    regexp -all -inline -line {^(?:Vin|alter @vin).*$} [deck_text {a.spice}]
+} -result {{Vin in 0 pulse(0 1.2 0 1e-10 1e-10 9e-10 2e-09)} {alter @vin[pulse] = [ 0 1.2 0 1e-10 1e-10 9e-10 2e-09 ]} {alter @vin[pulse] = [ 0 1.2 0 1e-10 1e-10 4.9e-09 1e-08 ]}}
 
-# Netlist and LEF readers
+test deck-crossings {both cells' crossings start at the source edge of their run} -body {
+    regexp -all -inline -line {^meas tran out_fall24 .*$} [deck_text {a.spice}]
+} -result {{meas tran out_fall24 when v(x24)=0.6 fall=1 td=4e-09} {meas tran out_fall24 when v(x24)=0.6 fall=1 td=2e-08}}
 
-test metres-suffixes {SPICE suffixes scale to metres} -body {
-    lmap text {1.22u 130n 2e-6 0.5m} {format %.3g [metres $text]}
-} -result {1.22e-06 1.3e-07 2e-06 0.0005}
+# Extracted netlists
 
-test metres-garbled {a value with an unknown suffix fails} -body {
-    metres 1.22q
-} -returnCodes error -result {can't read the value '1.22q'}
+test netlists-found {the three netlists are found in the deck's order} -body {
+    lmap path [extracted_netlists $cases/extracted] {file tail $path}
+} -result {iv_buf_24.spice sg13g2_buf_16.spice sg13g2_inv_4.spice}
 
-test widths-output-stage {only transistors on X count, with their multipliers} -body {
-    set widths [output_widths $cases/buffer.spice study_buf]
-    dict map {kind width} $widths {format %.2f [expr {$width * 1e6}]}
-} -result {nmos 6.00 pmos 3.00}
+test netlists-missing {a missing netlist fails} -body {
+    extracted_netlists $cases/partial
+} -returnCodes error -result "$cases/partial/sg13g2_inv_4.spice is missing, run make study"
 
-test widths-missing-subckt {a subcircuit that is not in the netlist fails} -body {
-    output_widths $cases/buffer.spice study_inv
-} -returnCodes error -result "no subcircuit study_inv in $cases/buffer.spice"
+test netlists-swapped {a netlist whose ports are in another order fails} -body {
+    extracted_netlists $cases/swapped
+} -returnCodes error -result "sg13g2_buf_16 in $cases/swapped/sg13g2_buf_16.spice has the ports A X VDD VSS, not X A VDD VSS"
 
-test widths-garbled {a width that can't be read fails} -body {
-    output_widths $cases/buffer.spice study_garbled
-} -returnCodes error -result {can't read the value '2.0q'}
+test netlists-garbled {a netlist cut off before .ends fails} -body {
+    extracted_netlists $cases/garbled
+} -returnCodes error -match glob -result {spice: subcircuit iv_buf_24 in */garbled/iv_buf_24.spice has no .ends}
 
-test lef-size {the size comes from the named macro} -body {
-    lef_size $cases/buffer.lef study_buf
-} -result {2.4 3.78}
+# Document
 
-test lef-missing-macro {a macro that is not in the LEF fails} -body {
-    lef_size $cases/buffer.lef study_nand
-} -returnCodes error -result "no SIZE for study_nand in $cases/buffer.lef"
+set design {
+    iv_buf_24 {widths {nmos 1.782e-5 pmos 2.684e-5} size {16.32 3.78}}
+    sg13g2_buf_16 {widths {nmos 1.184e-5 pmos 1.792e-5} size {12 3.78}}
+}
+
+test document-design {the widths and sizes are quoted in um} -body {
+    set text [document_text $design [figures [transient] [rest]] "at commit 65607fc on a day"]
+    list [regexp {17\.82 um of NMOS and\s+26\.84 um of PMOS} $text] \
+        [regexp {has 11\.84 um and\s+17\.92 um} $text] [regexp {\(61\.69\s+um2\)} $text]
+} -result {1 1 1}
+
+test document-lines {the document names the run and keeps every line within 100 columns} -body {
+    set text [document_text $design [figures [transient] [rest]] "at commit 65607fc on a day"]
+    list [regexp {made by `tclsh study/iv_buf_24.tcl` at\s+commit 65607fc on a day} $text] \
+        [lsort -unique [lmap line [split $text \n] {expr {[string length $line] <= 100}}]]
+} -result {1 1}
+
+test document-missing-width {a design without widths fails} -body {
+    document_text [dict remove $design sg13g2_buf_16] [figures [transient] [rest]] today
+} -returnCodes error -match glob -result {key "sg13g2_buf_16" not known in dictionary}
 
 cleanupTests

@@ -9,7 +9,7 @@ module iv_buf_24 (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.3328, 0.3069);
+    (A => X) = (0.3374, 0.3118);
   endspecify
 endmodule
 `endcelldefine

@@ -13,7 +13,7 @@ taps under both rails, and have their rails and pins on Metal1.
 
 | cell | function | state |
 |---|---|---|
-| iv_buf_24 | X = A, 1.5 times the drive of sg13g2_buf_16 | drawn and characterised at tt and ss |
+| iv_buf_24 | X = A, 1.5 times the drive of sg13g2_buf_16 | drawn and characterised at tt, ss and ff |
 | iv_lsdrv_4 | low-swing driver, X held near Vtn and VDD - \|Vtp\| | not drawn yet |
 | iv_lsrcv_1 | bootstrapped low-to-full-swing restorer | not drawn yet |
 | iv_bufsl_8, iv_bufsl_4 | X = A and not SLEEP, with an sg13_hv_pmos header | not drawn yet |
@@ -43,11 +43,19 @@ and `make clean`. `make -j 2` runs independent jobs side by side.
 |---|---|---|
 | layout | `cells/CELL/CELL.mag` | by hand, or by `cells/CELL/gen.tcl` |
 | schematic | `cells/CELL/CELL.cdl` | by hand |
-| LEF | `cells/CELL/CELL.lef` | `magic/lef.tcl` |
+| LEF | `cells/CELL/CELL.lef` | `magic/lef.tcl`, with Metal1 and up only |
 | Verilog | `cells/CELL/CELL.v` | function by hand, specify block by `char/verilog.tcl` |
 | Liberty | `lib/LIBRARY_CORNER.lib` | `char/liberty.tcl`, from ngspice runs ([characterisation](doc/characterisation.md)) |
 
 GDS and extracted netlists are built under `build/` and never committed.
+
+Every cell is extracted by `signoff extract` with `parasitics = "rc"`, and that netlist is the one
+that characterisation simulates. The kit cells that a study compares with are extracted the same
+way from `signoff/kit.toml`, a configuration that names the kit's GDS and SPICE netlist and is used
+only by `signoff extract`, so both sides of a comparison carry their own wiring.
+
+The LEF is written with `lef write -toplayer -nomaster`, so it holds no GatPoly. GatPoly shapes in
+the LEF slowed the router's pin access about fourfold in a probe block of iv_buf_24 cells.
 
 CI runs `.ci/run`, which installs what the tests use and runs `make test` with an empty HOME.
 
@@ -69,9 +77,10 @@ only for its own checks.
 | signoff | sign-off of every cell, the block and the spec rows |
 | Magic 8.3 | layout (.mag), GDS and LEF writing |
 | KLayout Python ($PYTHON_EXE) | the row template from the kit's LEF and GDS, and its check |
+| Python 3.11 tomllib ($PYTHON_EXE) | reads `signoff/ivlane.toml` and its includes for the Tcl scripts (`char/config.py`) |
 | ngspice 45 | characterisation and benches |
 | OpenROAD, OpenSTA | the block and its timing |
-| tclsh 8.6 with tcltest | scripts and unit tests |
+| tclsh 8.6 with tcltest and tcllib | scripts and unit tests (tcllib's json reads the configuration) |
 | pytest (in $PYTHON_EXE) | unit tests of the KLayout Python |
 | GNU make, bash | the build |
 
