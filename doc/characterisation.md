@@ -50,22 +50,27 @@ and `signoff run` holds the two equal through its `rebuilt` entries.
 ## Run time and grid
 
 The grid starts at 5 slews by 5 loads. The table below gives the time of one arc of iv_buf_24, the
-largest cell drawn so far (60 transistors after extraction), with 25 points.
+largest cell drawn so far (60 transistors, 244 resistors and 33 capacitors after rc extraction),
+with 25 points.
 
 | corner | one arc, 25 points | per point |
 |---|---|---|
-| typ_1p20V_25C | 26.8 s | 1.1 s |
-| slow_1p08V_125C | 27.9 s | 1.1 s |
+| typ_1p20V_25C | 51.2 s | 2.0 s |
+| slow_1p08V_125C | 56.0 s | 2.2 s |
+| fast_1p32V_m40C | 50.4 s | 2.0 s |
 
-These times come from `.ci/run` on a clean clone of commit 4f8e284 on 2026-12-19, where
-`make -j2 test` ran the two corners side by side on an otherwise idle machine. The same jobs took
-about 50 s each while other simulations shared the cores. The transient step is a fifth of the
-input ramp, held between 5 ps and 10 ps. A run at 1 ps moved the delays by less than 0.5 ps.
+These times come from `.ci/run` on a clean clone of commit e0356a5 on 2026-12-19, held to two
+cores with `taskset -c 0,1`, where `make -j2 test` ran the three corners two at a time. The whole
+char stage took 104 s. The transient step is a fifth of the input ramp, held between 5 ps and
+10 ps. A run at 1 ps moved the delays by less than 0.5 ps.
+
+The rc extraction doubled the time of an arc. With the capacitance-only netlist the same arc took
+27 s, and its delays were 1.7% to 2.5% shorter at the typical corner (for example 48.1 ps against
+47.0 ps at the smallest slew and load).
 
 The full set is expected to hold about 14 arcs (two each for iv_bufsl_8, iv_bufsl_4 and iv_bsdrv_4,
-three for iv_lsdrva_4 and one for each other cell), or 28 arc jobs at two corners. At the time of
-iv_buf_24 that is about 13 minutes of ngspice time, or about 7 minutes on 2 cores, and about
-12 minutes on 2 cores at the loaded figure, inside the 15 minutes that the characterisation stage
-may take. The grid therefore stays at 5 by 5. A cell
-whose table bends more sharply gets more points where it bends, and smaller cells are expected to
-run faster than iv_buf_24.
+three for iv_lsdrva_4 and one for each other cell), or 42 arc jobs at three corners. At the time of
+an iv_buf_24 arc that is about 37 minutes of ngspice time, or about 19 minutes on 2 cores, which is
+more than the 15 minutes that the characterisation stage may take. Smaller cells run faster than
+iv_buf_24, so the grid stays at 5 by 5 until the next cells are timed. If the stage still outgrows
+its budget, the settling time and the grid are shortened first, and the corners are kept.
