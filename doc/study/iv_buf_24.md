@@ -40,8 +40,8 @@ times the supply current at the DC operating point with A held low or high.
 | leakage, A high (nW) | 1.38 | 0.92 |
 | leakage, mean (nW) | 1.79 | 1.20 |
 
-These figures were made by `tclsh study/iv_buf_24.tcl` from an uncommitted tree (on commit 65607fc)
-on Sat Dec 19 21:05:00 UTC 2026. You can repeat them with `make study`, which first extracts the
-three netlists (iv_buf_24 with `make extract`, the kit cells with `signoff extract signoff/kit.toml
-sg13g2_buf_16 sg13g2_inv_4`) and then runs the same command from the project root. The deck and the
-ngspice log are left in build/study/iv_buf_24.
+These figures were made by `tclsh study/iv_buf_24.tcl` at commit fe312b1 on Sat Dec 19 21:09:41 UTC
+2026. You can repeat them with `make study`, which first extracts the three netlists (iv_buf_24 with
+`make extract`, the kit cells with `signoff extract signoff/kit.toml sg13g2_buf_16 sg13g2_inv_4`)
+and then runs the same command from the project root. The deck and the ngspice log are left in
+build/study/iv_buf_24.
