@@ -135,6 +135,7 @@ $(KIT_EXTRACTED) &: signoff/kit.toml
 # Studies, outside CI
 study: $(EXTRACTED) $(KIT_EXTRACTED)
 	tclsh study/iv_buf_24.tcl
+	tclsh study/iv_lsdrv_4.tcl
 
 # Stages that are not built yet
 block datasheets:

@@ -144,3 +144,126 @@ proc measure::mean {values} {
     }
     return [expr {$sum / [llength $values]}]
 }
+
+# Levels of a low-swing node from its samples at the end of each half-cycle
+#
+# The worst of each is taken, the highest low and the lowest high, so the swing is the least
+# that the samples show.
+proc measure::levels {lows highs} {
+    if {[llength $lows] == 0 || [llength $highs] == 0} {
+        error "measure: levels need samples of both halves of a cycle"
+    }
+    return [list [greatest $lows] [least $highs]]
+}
+
+# Swing between two levels that pass a threshold
+#
+# A node that swings less than the least swing, or whose levels lie on one side of its
+# threshold, fails with the error code MEASURE NOSWING, so a study can report it as such.
+proc measure::swing {low high level least} {
+    foreach name {low high level least} {
+        number $name [set $name]
+    }
+    set swing [expr {$high - $low}]
+    if {$swing < $least} {
+        return -code error -errorcode {MEASURE NOSWING} \
+            [format "measure: no swing, %.4g V from %.4g V to %.4g V is less than %.4g V" \
+                $swing $low $high $least]
+    }
+    if {$low >= $level || $high <= $level} {
+        return -code error -errorcode {MEASURE NOSWING} \
+            [format "measure: no swing, %.4g V to %.4g V does not pass the threshold of %.4g V" \
+                $low $high $level]
+    }
+    return $swing
+}
+
+# Larger move of either level between two loads over the lesser swing
+#
+# Each load is given as its low and high level.
+proc measure::level_shift {first second} {
+    foreach name {first second} {
+        if {[llength [set $name]] != 2} {
+            error "measure: the $name load's levels are not a low and a high ([set $name])"
+        }
+    }
+    lassign $first low1 high1
+    lassign $second low2 high2
+    set move [greatest [list [expr {abs([number low $low1] - [number low $low2])}] \
+        [expr {abs([number high $high1] - [number high $high2])}]]]
+    set swing [least [list [expr {$high1 - $low1}] [expr {$high2 - $low2}]]]
+    if {$swing <= 0} {
+        error "measure: the lesser swing is not positive ($swing V)"
+    }
+    return [expr {$move / $swing}]
+}
+
+# Delay to an output crossing at the middle of its swing
+#
+# The crossing level must lie within 1% of the swing from the middle, to catch a crossing
+# measured at another threshold.
+proc measure::middle_delay {input_time output_time level low high} {
+    foreach name {level low high} {
+        number $name [set $name]
+    }
+    if {$high <= $low} {
+        error "measure: the high level $high V is not above the low level $low V"
+    }
+    set middle [expr {($low + $high) / 2.0}]
+    if {abs($level - $middle) > 0.01 * ($high - $low)} {
+        error [format "measure: the crossing at %.4g V is not the middle of %.4g V and %.4g V" \
+            $level $low $high]
+    }
+    return [delay $input_time $output_time]
+}
+
+# Energy that charges the load of a low-swing node in one cycle
+proc measure::swing_load_share {load volts low high} {
+    foreach name {load volts low high} {
+        number $name [set $name]
+    }
+    set swing [expr {$high - $low}]
+    if {$swing <= 0} {
+        error "measure: swing is not positive ($swing)"
+    }
+    return [expr {[load_share $load $volts $swing rise] + [load_share $load $volts $swing fall]}]
+}
+
+# Check that an idle node lies in a window of distances from its rail
+#
+# The side is low for a node held above the lower rail and high for one held below the
+# upper rail. The distance is returned.
+proc measure::idle_level {name level rail side nearest farthest} {
+    foreach value {level rail nearest farthest} {
+        number "$value of $name" [set $value]
+    }
+    switch -- $side {
+        low {set distance [expr {$level - $rail}]}
+        high {set distance [expr {$rail - $level}]}
+        default {error "measure: side must be low or high, not $side"}
+    }
+    if {$distance < $nearest || $distance > $farthest} {
+        error [format "measure: %s is %.4g V from the %s rail, outside %.4g V to %.4g V" \
+            $name $distance $side $nearest $farthest]
+    }
+    return $distance
+}
+
+# Ratio of a figure to a positive reference
+proc measure::ratio {name value reference} {
+    number $name $value
+    number "reference of $name" $reference
+    if {$reference <= 0} {
+        error "measure: the reference of $name is not positive ($reference)"
+    }
+    return [expr {$value / $reference}]
+}
+
+# Delay of the first edge after an idle time over the reference delay
+proc measure::first_edge_ratio {delay reference} {
+    number "first edge delay" $delay
+    if {$delay <= 0} {
+        error "measure: the first edge delay is not positive ($delay)"
+    }
+    return [ratio "first edge delay" $delay $reference]
+}

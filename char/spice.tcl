@@ -255,3 +255,12 @@ proc spice::values {log tag expected} {
     }
     return $values
 }
+
+# Check the port order of a netlist's subcircuit and return the netlist
+proc spice::checked_netlist {netlist cell order} {
+    set found [ports $netlist $cell]
+    if {$found ne $order} {
+        error "spice: $cell in $netlist has the ports $found, not $order"
+    }
+    return $netlist
+}

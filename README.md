@@ -14,7 +14,7 @@ taps under both rails, and have their rails and pins on Metal1.
 | cell | function | state |
 |---|---|---|
 | iv_buf_24 | X = A, 1.5 times the drive of sg13g2_buf_16 | drawn and characterised at tt, ss and ff |
-| iv_lsdrv_4 | low-swing driver, X held near Vtn and VDD - \|Vtp\| | not drawn yet |
+| iv_lsdrv_4 | low-swing driver, X held near Vtn and VDD - \|Vtp\| | schematic sized ([study](doc/study/iv_lsdrv_4.md)) and held by signoff to its rows on the schematic; not drawn yet |
 | iv_lsrcv_1 | bootstrapped low-to-full-swing restorer | not drawn yet |
 | iv_bufsl_8, iv_bufsl_4 | X = A and not SLEEP, with an sg13_hv_pmos header | not drawn yet |
 | iv_lsdrva_4 | adaptive low or full swing driver, set by CTRL | not drawn yet |
