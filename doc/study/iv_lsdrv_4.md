@@ -21,9 +21,9 @@ MU10 has 120 um of PMOS in 99 fingers and MD10 60 um of NMOS in 75 fingers, whic
 within the finger widths of the row (1.22 um PMOS, 0.81 um NMOS). The clamp switches are MU11
 (30 um) and MD11 (15 um). MU7 (2 um) is kept narrow against MU11, and MD7 (4 um) against MD11. While
 the boost is on, the clamp switch then holds the output gate close to X once X is near its level, so
-the output device turns itself off at the clamp level and X does not overshoot it. A first version
-with single-finger 120 um clamp switches restored the gate too slowly and left X at 1.07 V to 1.10 V
-at 1 pF.
+the output device turns itself off at the clamp level and X does not overshoot it. Every wide device
+keeps its fingers in the schematic, because a single-finger clamp switch restores the output gate
+too slowly and X then overshoots.
 
 MU12 and MD12 (0.15 um by 10.0 um) are not in the thesis. They feed the clamp that holds X with a
 small bias current, so that a line that idles keeps its level, because a bare 4 um diode discharges
@@ -156,8 +156,8 @@ The points at 0.8 V are left out, because no corner of the library runs that low
 
 ## Run
 
-These figures were made by `tclsh study/iv_lsdrv_4.tcl` from an uncommitted tree (on commit 31485c6)
-on Sat Dec 19 22:24:15 UTC 2026, which took 123 s with the three corners run side by side. You can
-repeat them with `make study`, which first extracts the kit cells with `signoff extract
-signoff/kit.toml sg13g2_buf_16 sg13g2_inv_4`. The decks, the logs and the schematic netlist for
-ngspice are left in build/study/iv_lsdrv_4.
+These figures were made by `tclsh study/iv_lsdrv_4.tcl` at commit 6f0da15 on Sat Dec 19 22:33:08 UTC
+2026, which took 142 s with the three corners run side by side. You can repeat them with `make
+study`, which first extracts the kit cells with `signoff extract signoff/kit.toml sg13g2_buf_16
+sg13g2_inv_4`. The decks, the logs and the schematic netlist for ngspice are left in
+build/study/iv_lsdrv_4.
