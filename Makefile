@@ -42,13 +42,14 @@ endef
 .PHONY: all test unit views layouts layouts-check template-check extract char signoff \
 	update-views block study datasheets pending clean
 
-all: views extract char signoff block study datasheets
+all: views extract char block signoff study datasheets
 
 test:
 	$(call timed,unit,$(MAKE) --no-print-directory unit)
 	$(call timed,views,$(MAKE) --no-print-directory views layouts-check template-check)
 	$(call timed,extract,$(MAKE) --no-print-directory extract)
 	$(call timed,char,$(MAKE) --no-print-directory char)
+	$(call timed,block,$(MAKE) --no-print-directory block)
 	$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 	@$(MAKE) --no-print-directory pending
 	@cat build/tests/summary.txt
@@ -132,13 +133,39 @@ KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 $(KIT_EXTRACTED) &: signoff/kit.toml
 	signoff extract signoff/kit.toml $(KIT_CELLS)
 
+# Block through OpenROAD-flow-scripts, one core a tool
+BLOCK_WORK := $(CURDIR)/build/block
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/bus/base
+KIT_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib
+ORFS := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	WORK_HOME=$(BLOCK_WORK) FLOW_HOME=$(FLOW_HOME)
+block_libs = $(KIT_LIB)/sg13g2_stdcell_$(1).lib $(filter %_$(1).lib,$(LIBERTY))
+
+block: $(BLOCK_RESULTS)/6_final.odb
+
+$(BLOCK_RESULTS)/6_final.odb: $(wildcard block/*) $(GDS) $(LEF) $(LIBERTY)
+	@[ -n "$(FLOW_HOME)" ] || { echo "block: FLOW_HOME is not set"; exit 1; }
+	@rm -rf $(BLOCK_WORK)/results $(BLOCK_WORK)/logs $(BLOCK_WORK)/reports $(BLOCK_WORK)/objects
+	@mkdir -p $(BLOCK_WORK)
+	@set -o pipefail; $(ORFS) 2>&1 | tee $(BLOCK_WORK)/flow.log | grep --line-buffered -E '^Running |Number of violations' \
+		|| { tail -40 $(BLOCK_WORK)/flow.log; echo "block: the flow failed, see build/block/flow.log"; exit 1; }
+	@set -o pipefail; for corner in $(CORNERS); do \
+		tclsh block/liberty_check.tcl $(BLOCK_RESULTS)/6_final.v $(KIT_LIB)/sg13g2_stdcell_$$corner.lib \
+			build/views/ivlane*_$$corner.lib 2>&1 | sed "s/^/$$corner: /" || exit 1; \
+	done
+	@BLOCK_RESULTS=$(BLOCK_RESULTS) TYP_LIBS="$(call block_libs,typ_1p20V_25C)" \
+		SLOW_LIBS="$(call block_libs,slow_1p08V_125C)" FAST_LIBS="$(call block_libs,fast_1p32V_m40C)" \
+		openroad -no_splash -no_init -threads 1 -exit block/timing.tcl > $(BLOCK_WORK)/timing.txt 2>&1 \
+		|| { cat $(BLOCK_WORK)/timing.txt; echo "block: the timing report failed"; exit 1; }
+	@grep '^timing: .* setup' $(BLOCK_WORK)/timing.txt
+
 # Studies, outside CI
 study: $(EXTRACTED) $(KIT_EXTRACTED)
 	tclsh study/iv_buf_24.tcl
 	tclsh study/iv_lsdrv_4.tcl
 
 # Stages that are not built yet
-block datasheets:
+datasheets:
 	@echo "make $@: this stage is not built yet (see signoff/pending)"; exit 1
 
 pending:

@@ -241,3 +241,51 @@ capacitor. Its three cases are below, with the fix now in the plan.
        layout, the schematic must show that cutting Cb moves each boosted-edge S6 row by more
        than 10%.
      - The iv_bsdrv_4 step (S5 and S6 rows, and F3 with one entry per boosted-edge row).
+
+Review of the block floorplan
+-----------------------------
+
+The block's core was cut from 1000 x 120 um to 400 x 100 um, because the kit's maximal DRC deck,
+which signoff's ``routed`` check runs flat on one thread, took about 20 minutes on the larger
+block (the whole check 1335 s, with 260,000 contacts of fill cells) against 22 minutes for the
+whole ``signoff run``. On the 400 x 100 um core the whole check took 190 s. A fresh review of
+this change, given only the requirements and the plan, found the three cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R17
+     - A lane of 390 um is about 0.08 pF with the receiver pin (71 fF of Metal3 from the
+       platform's ``setRC.tcl``, 0.6 kOhm), 13 times below the 1 pF rows. Nothing in the plan
+       measures iv_lsdrv_4 at that load, and a stand-in driver's far-end low level fell from
+       0.337 V through the 1 mm model to 0.284 V through 390 um at tt. A 1 pF load needs about
+       5.5 mm of Metal3, so no floorplan that the CI budget allows reaches it, and the 1 mm lane
+       of revision 3 (0.18 pF) did not either.
+     - medium
+     - S4 gets a second wire model taken from the routed lane, the lane study gets the routed
+       length, and the Liberty of iv_lsdrv_4 gets a load index at or below 0.05 pF.
+     - ``todo:lane_load_rows`` in ``signoff/pending``, for the iv_lsdrv_4 layout and iv_lsrcv_1
+       steps and the lane study.
+   * - R18
+     - A lighter lane gives the receiver a larger step. In the stand-in at ff, 125 C and
+       1.32 V the step was 0.900 V through 1 mm, 1.002 V through 390 um and 1.061 V with no wire,
+       so the block runs iv_lsrcv_1 beyond every S5 point, which drive it through 1 mm.
+     - medium
+     - S5 and S12 also run with iv_lsdrv_4 loaded only by the receiver pin, which bounds every
+       lane length.
+     - ``todo:stress_bare_lane`` in ``signoff/pending``, for the iv_lsrcv_1 circuit step.
+   * - R19
+     - With drivers and receivers in the same rows the lane was 390 um, while a driver in the
+       lowest row and a receiver in the highest gave about 485 um, so the lanes were not the
+       longest route the floorplan allows.
+     - low
+     - ``block/floorplan.tcl`` places the launching flip-flops in rows 0 to 7 at the left edge
+       and the capturing flip-flops in the eight highest rows at the right edge.
+     - The routed block: each lane is 436 um to 440 um long (``make block`` on 2026-12-19, read
+       from the routed DEF).

@@ -1,0 +1,3 @@
+library (garbled) {
+  area : 1;
+}

@@ -1,0 +1,2 @@
+wire a;
+assign a = 1;

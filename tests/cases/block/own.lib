@@ -1,0 +1,5 @@
+library (own_typ) {
+  cell (iv_buf_24) {
+    area : 61;
+  }
+}

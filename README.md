@@ -28,12 +28,12 @@ Every item that is not met yet stands in `signoff/pending`, one row each with it
 
 | command | what it does |
 |---|---|
-| `make` | the main job: views, extraction, characterisation, sign-off, block, studies and datasheets |
-| `make test` | the test command: unit tests, views, template check, extraction, characterisation and `signoff run`, whole |
+| `make` | the main job: views, extraction, characterisation, block, sign-off, studies and datasheets |
+| `make test` | the test command: unit tests, views, template check, extraction, characterisation, the block and `signoff run`, whole |
 
-A stage that is not built yet (`make block`, `make datasheets`) stops with a message that names it,
-so `make` fails until those stages exist. Other targets are `make views`, `make extract`,
-`make char`, `make signoff`, `make study`, `make layouts` (runs every layout generator into
+A stage that is not built yet (`make datasheets`) stops with a message that names it, so `make`
+fails until that stage exists. Other targets are `make views`, `make extract`,
+`make char`, `make block`, `make signoff`, `make study`, `make layouts` (runs every layout generator into
 `cells/`), `make update-views` (copies the built LEF, Liberty and Verilog over the committed ones)
 and `make clean`. `make -j 2` runs independent jobs side by side.
 
@@ -79,7 +79,7 @@ only for its own checks.
 | KLayout Python ($PYTHON_EXE) | the row template from the kit's LEF and GDS, and its check |
 | Python 3.11 tomllib ($PYTHON_EXE) | reads `signoff/ivlane.toml` and its includes for the Tcl scripts (`char/config.py`) |
 | ngspice 45 | characterisation and benches |
-| OpenROAD, OpenSTA | the block and its timing |
+| OpenROAD-flow-scripts ($FLOW_HOME), OpenROAD, OpenSTA | the block (`block/`) and its timing ([block](doc/block.md)) |
 | tclsh 8.6 with tcltest and tcllib | scripts and unit tests (tcllib's json reads the configuration) |
 | pytest (in $PYTHON_EXE) | unit tests of the KLayout Python |
 | GNU make, bash | the build |
