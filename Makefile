@@ -133,11 +133,12 @@ KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 $(KIT_EXTRACTED) &: signoff/kit.toml
 	signoff extract signoff/kit.toml $(KIT_CELLS)
 
-# Block through OpenROAD-flow-scripts, one core a tool
+# Block through OpenROAD-flow-scripts, one core a tool. The flow runs its steps one at a time,
+# because its own Makefile is not safe under make -j.
 BLOCK_WORK := $(CURDIR)/build/block
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/bus/base
 KIT_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib
-ORFS := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+ORFS := $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	WORK_HOME=$(BLOCK_WORK) FLOW_HOME=$(FLOW_HOME)
 block_libs = $(KIT_LIB)/sg13g2_stdcell_$(1).lib $(filter %_$(1).lib,$(LIBERTY))
 
