@@ -106,7 +106,7 @@ signoff:
 # Characterisation, one ngspice run a job
 char: $(LIBERTY) $(VERILOG)
 
-build/char/%/result.tcl: build/extracted/$$(word 2,$$(subst /, ,$$*)).spice cells/$$(word 2,$$(subst /, ,$$*))/cell.tcl $(CHAR_CODE)
+build/char/%/result.tcl: build/extracted/$$(word 2,$$(subst /, ,$$*)).spice cells/$$(word 2,$$(subst /, ,$$*))/cell.tcl $(CHAR_CODE) $(CONFIG)
 	tclsh char/char.tcl job $*
 
 define liberty_rule

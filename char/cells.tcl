@@ -27,13 +27,145 @@ proc cells::config {} {
     return $config
 }
 
-# Cells of the library, in the configuration's order
+# Cells to characterise, in the configuration's order
+#
+# These are library.cells and then every [[cell]] entry not among them. A cell whose layout
+# is "" has a schematic only, so it has no extracted netlist and is left out.
 proc cells::names {} {
     set config [config]
-    if {![dict exists $config library cells]} {
+    set names {}
+    if {[dict exists $config library cells]} {
+        set names [dict get $config library cells]
+    }
+    set entries {}
+    foreach entry [entries] {
+        set name [dict get $entry name]
+        if {$name in $entries} {
+            error "cells: \[\[cell\]\] $name is given twice"
+        }
+        lappend entries $name
+        if {$name ni $names} {
+            lappend names $name
+        }
+    }
+    if {[llength $names] == 0} {
         error "cells: the configuration lists no cells"
     }
-    return [dict get $config library cells]
+    set drawn [lmap name $names {expr {[drawn $name] ? $name : [continue]}}]
+    if {[llength $drawn] == 0} {
+        error "cells: no cell of the configuration has a layout"
+    }
+    return $drawn
+}
+
+# Entries of [[cell]], each with a name
+proc cells::entries {} {
+    set config [config]
+    if {![dict exists $config cell]} {
+        return {}
+    }
+    set entries [dict get $config cell]
+    foreach entry $entries {
+        if {[catch {dict exists $entry name} named] || !$named} {
+            error "cells: a \[\[cell\]\] entry has no name"
+        }
+    }
+    return $entries
+}
+
+# Entry of one cell, empty if it has none
+proc cells::entry {name} {
+    foreach entry [entries] {
+        if {[dict get $entry name] eq $name} {
+            return $entry
+        }
+    }
+    return {}
+}
+
+# Whether a cell has a layout, by its own entry or else the library's
+#
+# A configuration that names no layout at all keeps the cell, as the test fixtures do.
+proc cells::drawn {name} {
+    set entry [entry $name]
+    if {[dict exists $entry layout]} {
+        return [expr {[dict get $entry layout] ne ""}]
+    }
+    set config [config]
+    if {[dict exists $config library layout]} {
+        return [expr {[dict get $config library layout] ne ""}]
+    }
+    return 1
+}
+
+# Levels of a cell's pins at a supply, from its configuration entry
+#
+# Each pin maps to its low and high level in volts. An output's pair gives the most that
+# a 0 may be and the least that a 1 may be, and an input's pair the levels it is driven at.
+proc cells::levels {description vdd} {
+    set name [dict get $description name]
+    set entry [entry $name]
+    if {![dict exists $entry levels]} {
+        return {}
+    }
+    set table [dict get $entry levels]
+    if {[catch {dict size $table}]} {
+        error "cells: $name levels must be a table of pins, not \"$table\""
+    }
+    set pins [concat [dict get $description inputs] [dict get $description outputs]]
+    set levels {}
+    dict for {pin pair} $table {
+        if {$pin ni $pins} {
+            error "cells: $name has levels for $pin, which is no pin of the cell"
+        }
+        if {[catch {llength $pair} count] || $count != 2} {
+            error "cells: $name levels of $pin must be two expressions, a low and a high"
+        }
+        set values {}
+        foreach text $pair side {low high} {
+            if {[catch {level_value $text $vdd} value]} {
+                error "cells: $name $side level of $pin \"$text\" $value"
+            }
+            lappend values $value
+        }
+        lassign $values low high
+        if {$low >= $high} {
+            error [format "cells: %s levels of %s put the low at %.4g V, not below the high at %.4g V (vdd = %s V)" \
+                $name $pin $low $high $vdd]
+        }
+        dict set levels $pin $values
+    }
+    return $levels
+}
+
+# Value of a level expression at a supply, such as "0.35 * vdd" or "vdd - 0.3"
+#
+# Only numbers, vdd, + - * / and brackets are read. Every number is taken as a double, so
+# 1/2 is a half and not Tcl's integer quotient.
+proc cells::level_value {text vdd} {
+    set pattern {\s+|vdd|(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?|[-+*/()]}
+    set tokens [regexp -all -inline $pattern $text]
+    if {[string trim $text] eq ""} {
+        error "is empty"
+    }
+    if {[join $tokens ""] ne $text} {
+        error "is no expression of vdd"
+    }
+    set expression ""
+    foreach token $tokens {
+        if {$token eq "vdd"} {
+            append expression "($vdd)"
+        } elseif {[string is double -strict $token]} {
+            append expression "double($token)"
+        } else {
+            append expression $token
+        }
+    }
+    if {[catch {expr $expression} value] || ![string is double -strict $value]
+            || $value != $value || abs($value) > 1e30} {
+        error "is no expression of vdd"
+    }
+    return [expr {double($value)}]
 }
 
 # One corner of the configuration
@@ -74,7 +206,7 @@ proc cells::describe_file {path name} {
         error "cells: $path: $message"
     }
     set fields {}
-    foreach key {name library inputs outputs functions arcs slews loads settle} {
+    foreach key {name library inputs outputs functions arcs slews loads settle settle_base} {
         if {[$reader eval [list info exists cell($key)]]} {
             dict set fields $key [$reader eval [list set cell($key)]]
         }
@@ -96,9 +228,16 @@ proc cells::describe_file {path name} {
     if {![dict exists $fields settle]} {
         dict set fields settle 0.6
     }
+    if {![dict exists $fields settle_base]} {
+        dict set fields settle_base 0.5
+    }
     set settle [dict get $fields settle]
     if {![string is double -strict $settle] || $settle <= 0} {
         error "cells: $path cell(settle) must be a positive number of ns per pF, not $settle"
+    }
+    set base [dict get $fields settle_base]
+    if {![string is double -strict $base] || $base <= 0} {
+        error "cells: $path cell(settle_base) must be a positive number of ns, not $base"
     }
     foreach key {slews loads} {
         set values [dict get $fields $key]

@@ -11,30 +11,66 @@ source [file join $root char/spice.tcl]
 source [file join $root char/measure.tcl]
 source [file join $root char/cells.tcl]
 
-# Thresholds and limits
+# Shares of the output swing for slews, and the settling limit
 set lower_threshold 0.2
 set upper_threshold 0.8
 set settle_limit 0.01
 
+# Low and high level that an input is driven at, its configured levels or the rails
+proc drive_levels {levels pin vdd} {
+    if {[dict exists $levels $pin]} {
+        return [lmap value [dict get $levels $pin] {volts $value}]
+    }
+    return [list 0.0 $vdd]
+}
+
+# Spell a voltage for a deck without the last bits of a product such as 0.75 * 1.2
+proc volts {value} {
+    return [format %.9g $value]
+}
+
+# Input states of an arc at rest, named by the related input
+proc rest_states {sense} {
+    if {$sense eq "positive_unate"} {
+        return {low high}
+    }
+    return {high low}
+}
+
 # Write the deck of one arc
+#
+# Each input edge has a transient of its own that starts from the operating point, so the
+# output starts at exactly the level that the op measures. A clamped output then reaches that
+# level again only on its bias current, which can take a microsecond.
 proc arc_deck {description corner arc netlist} {
     global lower_threshold upper_threshold
     set name [dict get $description name]
     set vdd [dict get $corner vdd]
+    set levels [cells::levels $description $vdd]
     set related [dict get $arc related]
     set output [dict get $arc output]
     set sense [dict get $arc sense]
+    set in [string tolower $related]
+    set out [string tolower $output]
+    lassign [drive_levels $levels $related $vdd] in_low in_high
+    set input_threshold [measure::threshold $in_low $in_high 0.5 $vdd]
 
     set lines [list [spice::header "$name [dict get $arc name] at [dict get $corner name]" \
         [dict get $corner process] [dict get $corner temp] $vdd]]
+
+    # Integrate by Gear and tighten the step control, because the step may grow to a hundredth
+    # of a long settling window. Trapezoidal steps that long ring in the source currents, which
+    # spoils the energy and input charge, and the default tolerances make slews up to 10% long.
+    lappend lines ".option method=gear trtol=1 reltol=1e-4"
     lappend lines ".include \"$netlist\""
     lappend lines [dut_line $description $netlist]
     lappend lines "vvdd vdd 0 $vdd" "vvss vss 0 0"
-    lappend lines "vin [string tolower $related] 0 pulse(0 $vdd 0 1p 1p 1 2)"
+    lappend lines "vin $in 0 pulse($in_low $in_high 0 1p 1p 1 2)"
     dict for {pin level} [dict get $arc when] {
-        lappend lines "v[string tolower $pin] [string tolower $pin] 0 [expr {$level ? $vdd : 0}]"
+        lassign [drive_levels $levels $pin $vdd] low high
+        lappend lines "v[string tolower $pin] [string tolower $pin] 0 [expr {$level ? $high : $low}]"
     }
-    lappend lines "cload [string tolower $output] 0 1f"
+    lappend lines "cload $out 0 1f"
 
     # Output edge directions follow the arc's sense
     if {$sense eq "positive_unate"} {
@@ -44,73 +80,113 @@ proc arc_deck {description corner arc netlist} {
         set out1 fall
         set out2 rise
     }
-    set in [string tolower $related]
-    set out [string tolower $output]
-    set middle [expr {$vdd / 2.0}]
-    set lower [expr {$vdd * $lower_threshold}]
-    set upper [expr {$vdd * $upper_threshold}]
-    set share [expr {$upper_threshold - $lower_threshold}]
     set settle [dict get $description settle]
+    set base [dict get $description settle_base]
 
     lappend lines ".control"
 
-    # Measure the supply current at rest in both input states
-    lappend lines "op" "let current = vvdd#branch" "echo \"rest low current \$&current\"" "destroy all"
-    lappend lines "alter @vin\[pulse\] = \[ $vdd 0 0 1p 1p 1 2 \]"
-    lappend lines "op" "let current = vvdd#branch" "echo \"rest high current \$&current\"" "destroy all"
+    # Measure the supply current and the output level at rest in both input states
+    foreach state {low high} from [list $in_low $in_high] to [list $in_high $in_low] {
+        lappend lines "alter @vin\[pulse\] = \[ $from $to 0 1p 1p 1 2 \]"
+        lappend lines "op" "let current = vvdd#branch"
+        lappend lines "let level = floor(v($out) * 1e4 + 0.5) / 1e4"
+        lappend lines "echo \"rest $state current \$&current\"" "echo \"rest $state level \$&level\""
+        lappend lines "set rest_$state = \"\$&level\"" "destroy all"
+    }
 
-    # Walk the grid, one transient with both input edges a point
+    # Set the thresholds from the output's levels, its measured ones where it has levels
+    if {[dict exists $levels $output]} {
+        lassign [rest_states $sense] low_state high_state
+        lappend lines "let out_low = \$rest_$low_state" "let out_high = \$rest_$high_state"
+    } else {
+        lappend lines "let out_low = 0" "let out_high = $vdd"
+    }
+    lappend lines "let in_pct = $input_threshold"
+    foreach key {out lower upper} share [list 0.5 $lower_threshold $upper_threshold] {
+        lappend lines "let ${key}_pct = floor(100 * (out_low + $share * (out_high - out_low)) / $vdd + 0.5)"
+    }
+    foreach key {in out lower upper} {
+        lappend lines "let ${key}_level = ${key}_pct / 100 * $vdd"
+    }
+    foreach key {in out lower upper} word {input output lower upper} {
+        lappend lines "echo \"threshold pct $word \$&${key}_pct\""
+    }
+
+    # Skip the grid where the levels fail, so that the job reports them rather than a
+    # failed measure
+    set guarded [dict exists $levels $output]
+    if {$guarded} {
+        lassign [dict get $levels $output] most_low least_high
+        lappend lines "let outside = (out_low gt [format %.12g $most_low]) + (out_high lt [format %.12g $least_high])\
+            + (out_low ge out_high) + (lower_level le $in_low) + (upper_level ge $in_high)"
+        lappend lines "if outside eq 0"
+    }
+
+    # Walk the grid, one transient an input edge
     lappend lines "foreach slew [join [dict get $description slew_keys]]"
     lappend lines "foreach load [join [dict get $description load_keys]]"
-    lappend lines "let ramp = \$slew / $share"
-    lappend lines "let half = 5e-10 + ramp / 2 + [expr {$settle * 1e3}] * \$load"
+    lappend lines "let ramp = \$slew * [volts [expr {$in_high - $in_low}]] / (upper_level - lower_level)"
+    lappend lines "let half = [format %.6g [expr {$base * 1e-9}]] + ramp / 2 + [format %.6g [expr {$settle * 1e3}]] * \$load"
     lappend lines "let start = 1e-10"
-    lappend lines "let middle = start + ramp + half"
-    lappend lines "let finish = middle + ramp + half"
+    lappend lines "let finish = start + ramp + half"
     lappend lines "let step = ramp / 5"
     lappend lines "if step < 5e-12" "let step = 5e-12" "end"
     lappend lines "if step > 1e-11" "let step = 1e-11" "end"
+    lappend lines "let most = half / 100"
+    lappend lines "if most < step" "let most = step" "end"
 
     # End on a whole number of steps, well past the last measure, because a
     # stop time that falls just after an odd step aborts the run at the very end
     lappend lines "let stop = step * ceil((finish + 2e-10) / step)"
-    lappend lines "alter @vin\[pulse\] = \[ 0 $vdd \$&start \$&ramp \$&ramp \$&half 1 \]"
     lappend lines "alter cload = \$load"
-    lappend lines "tran \$&step \$&stop"
-    lappend lines "meas tran in1 when v($in)=$middle rise=1"
-    lappend lines "meas tran out1 when v($out)=$middle $out1=1"
-    lappend lines "meas tran lower1 when v($out)=$lower $out1=1"
-    lappend lines "meas tran upper1 when v($out)=$upper $out1=1"
-    lappend lines "meas tran in2 when v($in)=$middle fall=1 td=\$&middle"
-    lappend lines "meas tran out2 when v($out)=$middle $out2=1 td=\$&middle"
-    lappend lines "meas tran lower2 when v($out)=$lower $out2=1 td=\$&middle"
-    lappend lines "meas tran upper2 when v($out)=$upper $out2=1 td=\$&middle"
-    lappend lines "meas tran supply1 integ i(vvdd) from=0 to=\$&middle"
-    lappend lines "meas tran supply2 integ i(vvdd) from=\$&middle to=\$&finish"
-    lappend lines "meas tran charge1 integ i(vin) from=0 to=\$&middle"
-    lappend lines "meas tran charge2 integ i(vin) from=\$&middle to=\$&finish"
-    lappend lines "meas tran level0 find v($out) at=\$&start"
-    lappend lines "meas tran level1 find v($out) at=\$&middle"
-    lappend lines "meas tran level2 find v($out) at=\$&finish"
+    foreach edge {1 2} from [list $in_low $in_high] to [list $in_high $in_low] \
+            input {rise fall} direction [list $out1 $out2] before {0 2} after {1 3} {
+        lappend lines "alter @vin\[pulse\] = \[ $from $to \$&start \$&ramp \$&ramp 1 2 \]"
+        lappend lines "tran \$&step \$&stop 0 \$&most"
+        lappend lines "meas tran in$edge when v($in)=\$&in_level $input=1"
+        lappend lines "meas tran out$edge when v($out)=\$&out_level $direction=1"
+        lappend lines "meas tran lower$edge when v($out)=\$&lower_level $direction=1"
+        lappend lines "meas tran upper$edge when v($out)=\$&upper_level $direction=1"
+        lappend lines "meas tran supply$edge integ i(vvdd) from=0 to=\$&finish"
+        lappend lines "meas tran charge$edge integ i(vin) from=0 to=\$&finish"
+        lappend lines "meas tran level$before find v($out) at=\$&start"
+        lappend lines "meas tran level$after find v($out) at=\$&finish"
 
-    # Print crossing times from the start of their own edge, because echo
-    # keeps six digits and absolute times near 30 ns would lose 0.1 ps
-    foreach measure [raw_names] {
-        if {[regexp {^(in|out|lower|upper)([12])$} $measure -> kind edge]} {
-            set origin [expr {$edge == 1 ? "start" : "middle"}]
-            lappend lines "let relative = $measure - $origin"
-            lappend lines "echo \"raw \$slew \$load $measure \$&relative\""
-        } else {
-            lappend lines "echo \"raw \$slew \$load $measure \$&$measure\""
+        # Print crossing times from the start of the edge, because echo keeps six digits
+        foreach measure [edge_names $edge] {
+            if {[regexp {^(in|out|lower|upper)[12]$} $measure]} {
+                lappend lines "let relative = $measure - start"
+                lappend lines "echo \"raw \$slew \$load $measure \$&relative\""
+            } else {
+                lappend lines "echo \"raw \$slew \$load $measure \$&$measure\""
+            }
         }
+        lappend lines "destroy all"
     }
-    lappend lines "destroy all" "end" "end" ".endc" ".end"
+    foreach measure {start finish ramp} {
+        lappend lines "echo \"raw \$slew \$load $measure \$&$measure\""
+    }
+    lappend lines "end" "end"
+    if {$guarded} {
+        lappend lines "end"
+    }
+    lappend lines ".endc" ".end"
     return [join $lines \n]
 }
 
+# Measures of one edge's transient
+proc edge_names {edge} {
+    set names [lmap kind {in out lower upper supply charge} {string cat $kind $edge}]
+    if {$edge == 1} {
+        lappend names level0 level1
+    } else {
+        lappend names level2 level3
+    }
+    return $names
+}
+
 proc raw_names {} {
-    return {in1 out1 lower1 upper1 in2 out2 lower2 upper2 supply1 supply2 charge1 charge2
-        level0 level1 level2 start middle finish}
+    return [concat [edge_names 1] [edge_names 2] {start finish ramp}]
 }
 
 # Instance line of the cell under test, with nodes named after its ports
@@ -120,25 +196,68 @@ proc dut_line {description netlist} {
     return "xdut [join $nodes] $name"
 }
 
+# Levels and thresholds of an arc from the rest lines of its log
+#
+# An output with levels is held to them at its measured resting levels, and the thresholds
+# follow those levels. Any other output swings between the rails. The thresholds are
+# checked against the ones that the deck printed and measured at.
+proc arc_thresholds {description corner arc log} {
+    global lower_threshold upper_threshold
+    set vdd [dict get $corner vdd]
+    set levels [cells::levels $description $vdd]
+    set output [dict get $arc output]
+    set input [drive_levels $levels [dict get $arc related] $vdd]
+    set rest [spice::values $log rest {current level}]
+
+    if {[dict exists $levels $output]} {
+        lassign [rest_states [dict get $arc sense]] low_state high_state
+        set low [dict get $rest $low_state level]
+        set high [dict get $rest $high_state level]
+        lassign [dict get $levels $output] most_low least_high
+        measure::rest_levels "$output of [dict get $description name] at [dict get $corner name]" \
+            $low $high [format %.12g $most_low] [format %.12g $least_high]
+    } else {
+        set low 0.0
+        set high $vdd
+    }
+    set thresholds [measure::thresholds $input [list $low $high] $vdd $lower_threshold $upper_threshold]
+    measure::ramp 1.0 $thresholds $input $vdd
+
+    set printed [dict get [spice::values $log threshold {input output lower upper}] pct]
+    dict for {key value} $thresholds {
+        if {[dict get $printed $key] != $value} {
+            error "char: the deck measured at a $key threshold of [dict get $printed $key]%,\
+                but its levels give $value%"
+        }
+    }
+    return [dict create input $input output [list $low $high] thresholds $thresholds \
+        power [dict map {state values} $rest {measure::leakage [dict get $values current] $vdd}]]
+}
+
 # Turn the raw measures of one arc into tables
 proc arc_tables {description corner arc log} {
-    global lower_threshold upper_threshold settle_limit
+    global settle_limit
     set vdd [dict get $corner vdd]
-    set rest [spice::values $log rest {current}]
-    set leakage [measure::mean [list \
-        [measure::leakage [dict get $rest low current] $vdd] \
-        [measure::leakage [dict get $rest high current] $vdd]]]
+    set found [arc_thresholds $description $corner $arc $log]
+    set thresholds [dict get $found thresholds]
+    set input [dict get $found input]
+    lassign [dict get $found output] low high
+    set swing [expr {$high - $low}]
+    set input_swing [expr {[lindex $input 1] - [lindex $input 0]}]
     set raw [spice::values $log raw [raw_names]]
 
+    # Output levels before and after each edge, and the input state it ends in
     if {[dict get $arc sense] eq "positive_unate"} {
         set directions {rise fall}
+        set levels [list $low $high]
     } else {
         set directions {fall rise}
+        set levels [list $high $low]
     }
-    set levels [list 0.0 $vdd]
-    if {[lindex $directions 0] eq "fall"} {
-        set levels [list $vdd 0.0]
-    }
+    set first [lindex $levels 0]
+    set second [lindex $levels 1]
+    set targets [list $first $second $second $first]
+    set ends {high low}
 
     set tables {}
     foreach slew_key [dict get $description slew_keys] {
@@ -154,21 +273,28 @@ proc arc_tables {description corner arc log} {
             set load $load_key
 
             set status [catch {
-                # Check the output rests at its rails around both edges
-                set first [lindex $levels 0]
-                set second [lindex $levels 1]
-                measure::settled "output before the first edge" [dict get $point level0] $first $vdd $settle_limit
-                measure::settled "output after the first edge" [dict get $point level1] $second $vdd $settle_limit
-                measure::settled "output after the second edge" [dict get $point level2] $first $vdd $settle_limit
+                # Check the ramp against the slew and the thresholds
+                set ramp [measure::ramp $slew_key $thresholds $input $vdd]
+                if {abs([dict get $point ramp] - $ramp) > 1e-5 * $ramp} {
+                    error [format "char: the deck's input ramp of %.6g s is not the %.6g s that the thresholds give" \
+                        [dict get $point ramp] $ramp]
+                }
 
-                foreach edge {1 2} direction $directions window_start {start middle} window_end {middle finish} {
+                # Check the output rests at its levels before and after both edges
+                foreach index {0 1 2 3} target $targets \
+                        label {"before the first edge" "after the first edge" "before the second edge" "after the second edge"} {
+                    measure::settled "output $label" [dict get $point level$index] $target $swing $settle_limit
+                }
+
+                foreach edge {1 2} direction $directions state $ends {
                     set delay [measure::delay [dict get $point in$edge] [dict get $point out$edge]]
                     set transition [measure::slew [dict get $point lower$edge] [dict get $point upper$edge] $direction]
-                    set window [expr {[dict get $point $window_end] - ($edge == 1 ? 0.0 : [dict get $point $window_start])}]
+                    set window [dict get $point finish]
                     set supply [measure::supply_energy [dict get $point supply$edge] $vdd]
-                    set share [measure::load_share $load $vdd $vdd $direction]
+                    set share [measure::load_share $load $vdd $swing $direction]
+                    set leakage [dict get $found power $state]
                     set energy [measure::internal_energy $supply $leakage $window $share]
-                    set capacitance [measure::capacitance [dict get $point charge$edge] $vdd]
+                    set capacitance [measure::capacitance [dict get $point charge$edge] $input_swing]
                     set input_direction [expr {$edge == 1 ? "rise" : "fall"}]
 
                     lappend row(${direction}_delay) [expr {$delay * 1e9}]
@@ -185,6 +311,8 @@ proc arc_tables {description corner arc log} {
             dict lappend tables $name $row($name)
         }
     }
+    dict set tables thresholds $thresholds
+    dict set tables levels [list $low $high]
     return $tables
 }
 
@@ -211,6 +339,7 @@ proc measure_leakage {description corner netlist folder} {
     set name [dict get $description name]
     set vdd [dict get $corner vdd]
     set inputs [dict get $description inputs]
+    set levels [cells::levels $description $vdd]
     file mkdir $folder
 
     set lines [list [spice::header "$name leakage at [dict get $corner name]" \
@@ -224,7 +353,8 @@ proc measure_leakage {description corner netlist folder} {
     set states [cells::input_states $inputs]
     foreach state $states {
         foreach pin $inputs value $state {
-            lappend lines "alter v[string tolower $pin] dc = [expr {$value ? $vdd : 0}]"
+            lassign [drive_levels $levels $pin $vdd] low high
+            lappend lines "alter v[string tolower $pin] dc = [expr {$value ? $high : $low}]"
         }
         lappend lines "op" "let current = vvdd#branch"
         lappend lines "echo \"state [join $state {}] current \$&current\"" "destroy all"
@@ -259,6 +389,9 @@ proc run_arc {cell_name corner_name arc_name} {
     puts "char: $cell_name $arc_name at $corner_name"
     set result [measure_arc $description $corner $arc $netlist $folder]
     cells::write_result [file join $folder result.tcl] $result
+    set thresholds [dict get $result thresholds]
+    puts [format "char: %s %s at %s measured at input %d%%, output %d%%, slew %d%% to %d%% of VDD" \
+        $cell_name $arc_name $corner_name {*}[dict values $thresholds]]
     puts [format "char: %s %s at %s done in %.1f s" $cell_name $arc_name $corner_name [dict get $result seconds]]
 }
 

@@ -145,6 +145,39 @@ proc cell_text {name corner_name} {
     return [join $lines \n]
 }
 
+# Thresholds that every arc of a library's cells was measured at, in percent of VDD
+#
+# A Liberty file has one set of thresholds, so cells whose levels need different ones
+# cannot share a library.
+proc library_thresholds {members corner_name} {
+    global root
+    set found {}
+    foreach cell $members {
+        foreach arc [dict get [cells::describe $cell] arcs] {
+            set path [file join $root build/char $corner_name $cell [dict get $arc name] result.tcl]
+            set result [cells::read_result $path]
+            if {![dict exists $result thresholds]} {
+                error "liberty: $path has no thresholds, so it comes from an older characteriser"
+            }
+            set thresholds [dict get $result thresholds]
+            lappend found "$cell [dict get $arc name]" \
+                [lmap key {input output lower upper} {dict get $thresholds $key}]
+        }
+    }
+    set first [lindex $found 1]
+    foreach {name values} $found {
+        if {$values ne $first} {
+            set spelled [lmap {name values} $found {
+                format "%s at input %s%%, output %s%%, slew %s%% to %s%%" $name {*}$values
+            }]
+            error "liberty: the cells of one library need one set of thresholds at $corner_name,\
+                but [join $spelled {, }]"
+        }
+    }
+    return [dict create input [lindex $first 0] output [lindex $first 1] lower [lindex $first 2] \
+        upper [lindex $first 3]]
+}
+
 # Write a whole library for one corner
 proc library_text {library corner_name} {
     set corner [cells::corner $corner_name]
@@ -159,6 +192,7 @@ proc library_text {library corner_name} {
         error "liberty: library $library has no cells"
     }
 
+    set thresholds [library_thresholds $members $corner_name]
     set vdd [number [dict get $corner vdd]]
     set temp [number [dict get $corner temp]]
     set lines [list "library ($name) \{"]
@@ -176,17 +210,20 @@ proc library_text {library corner_name} {
         default_inout_pin_cap 0.006
         default_input_pin_cap 0.006
         default_output_pin_cap 0
-        input_threshold_pct_fall 50
-        input_threshold_pct_rise 50
-        output_threshold_pct_fall 50
-        output_threshold_pct_rise 50
+        input_threshold_pct_fall input
+        input_threshold_pct_rise input
+        output_threshold_pct_fall output
+        output_threshold_pct_rise output
         slew_derate_from_library 1
-        slew_lower_threshold_pct_fall 20
-        slew_lower_threshold_pct_rise 20
-        slew_upper_threshold_pct_fall 80
-        slew_upper_threshold_pct_rise 80
+        slew_lower_threshold_pct_fall lower
+        slew_lower_threshold_pct_rise lower
+        slew_upper_threshold_pct_fall upper
+        slew_upper_threshold_pct_rise upper
         nom_process 1
     } {
+        if {[dict exists $thresholds $value]} {
+            set value [dict get $thresholds $value]
+        }
         if {$key eq "capacitive_load_unit"} {
             lappend lines "  capacitive_load_unit (1,pf);"
         } else {

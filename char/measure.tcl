@@ -51,6 +51,87 @@ proc measure::load_share {load volts swing direction} {
     }
 }
 
+# Threshold a share of the way from a low to a high level, in whole percent of VDD
+#
+# The deck rounds with the same expression in ngspice, so keep the order of its terms.
+proc measure::threshold {low high share volts} {
+    foreach name {low high share volts} {
+        number $name [set $name]
+    }
+    if {$volts <= 0} {
+        error "measure: the supply is not positive ($volts V)"
+    }
+    return [expr {int(floor(100.0 * ($low + $share * ($high - $low)) / $volts + 0.5))}]
+}
+
+# Liberty thresholds of an arc from the levels of its input and output
+#
+# Each level pair is a low and a high in volts. The input threshold is the middle of the
+# input's levels, the output's delay threshold the middle of its levels, and the slew
+# thresholds lie at the lower and upper shares of the output's swing.
+proc measure::thresholds {input output volts lower upper} {
+    foreach name {input output} {
+        if {[llength [set $name]] != 2} {
+            error "measure: the $name levels are not a low and a high ([set $name])"
+        }
+        lassign [set $name] low high
+        number "$name low" $low
+        number "$name high" $high
+        if {$high <= $low} {
+            error "measure: the $name high level $high V is not above its low level $low V"
+        }
+    }
+    if {!($lower > 0 && $lower < $upper && $upper < 1)} {
+        error "measure: the slew shares $lower and $upper do not lie in order between 0 and 1"
+    }
+    return [dict create \
+        input [threshold {*}$input 0.5 $volts] \
+        output [threshold {*}$output 0.5 $volts] \
+        lower [threshold {*}$output $lower $volts] \
+        upper [threshold {*}$output $upper $volts]]
+}
+
+# Full length of an input ramp whose slew between the thresholds is given
+#
+# The input moves between its own low and high level, and both slew thresholds must lie
+# inside them.
+proc measure::ramp {slew thresholds input volts} {
+    number slew $slew
+    number volts $volts
+    lassign $input low high
+    number "input low" $low
+    number "input high" $high
+    set lower [expr {[dict get $thresholds lower] / 100.0 * $volts}]
+    set upper [expr {[dict get $thresholds upper] / 100.0 * $volts}]
+    if {$lower <= $low || $upper >= $high || $upper <= $lower} {
+        error [format "measure: the slew thresholds at %.4g V and %.4g V do not lie inside the input's levels of %.4g V and %.4g V" \
+            $lower $upper $low $high]
+    }
+    return [expr {$slew * ($high - $low) / ($upper - $lower)}]
+}
+
+# Check that the resting levels of a low-swing output lie within its bounds
+#
+# The bounds are the most that a 0 may be and the least that a 1 may be. The swing is
+# returned.
+proc measure::rest_levels {name low high most_low least_high} {
+    number "low level of $name" $low
+    number "high level of $name" $high
+    number "bound of the low level of $name" $most_low
+    number "bound of the high level of $name" $least_high
+    if {$low >= $high} {
+        error [format "measure: %s rests at %.4g V low and %.4g V high, so it does not swing" \
+            $name $low $high]
+    }
+    if {$low > $most_low} {
+        error [format "measure: %s rests at %.4g V low, above its bound of %.4g V" $name $low $most_low]
+    }
+    if {$high < $least_high} {
+        error [format "measure: %s rests at %.4g V high, below its bound of %.4g V" $name $high $least_high]
+    }
+    return [expr {$high - $low}]
+}
+
 # Internal energy of one edge
 proc measure::internal_energy {supply leakage window load_share} {
     foreach name {supply leakage window load_share} {

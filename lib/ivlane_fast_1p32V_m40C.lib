@@ -55,9 +55,9 @@ library (ivlane_fast_1p32V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0265517;
-      rise_capacitance : 0.0265517;
-      fall_capacitance : 0.0265072;
+      capacitance : 0.0264497;
+      rise_capacitance : 0.0264366;
+      fall_capacitance : 0.0264497;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -73,44 +73,44 @@ library (ivlane_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0347544, 0.081736, 0.156374, 0.363227, 0.578597", \
-            "0.063035, 0.110916, 0.185475, 0.392385, 0.607762", \
-            "0.106424, 0.159451, 0.233524, 0.439896, 0.655135", \
-            "0.19014, 0.25946, 0.33456, 0.54034, 0.75502", \
-            "0.25662, 0.33972, 0.42205, 0.63134, 0.84749" \
+            "0.034512, 0.0818529, 0.15668, 0.36374, 0.579259", \
+            "0.062746, 0.110669, 0.18562, 0.392845, 0.608316", \
+            "0.106431, 0.159315, 0.233632, 0.44035, 0.656073", \
+            "0.18998, 0.25943, 0.33481, 0.54102, 0.75653", \
+            "0.25632, 0.3397, 0.42237, 0.63247, 0.84897" \
           );
         }
         rise_transition (table_iv_buf_24) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0110289, 0.0694059, 0.179295, 0.485719, 0.804976", \
-            "0.015583, 0.06989, 0.179368, 0.485738, 0.804984", \
-            "0.024801, 0.073541, 0.180337, 0.485902, 0.804982", \
-            "0.05031, 0.09426, 0.18873, 0.48912, 0.80675", \
-            "0.07548, 0.12219, 0.20666, 0.49978, 0.8143" \
+            "0.0099768, 0.0696393, 0.179955, 0.487157, 0.806581", \
+            "0.013604, 0.070024, 0.180178, 0.487407, 0.806609", \
+            "0.024201, 0.073503, 0.181156, 0.487432, 0.807583", \
+            "0.05119, 0.09482, 0.1903, 0.49116, 0.81033", \
+            "0.0763, 0.12301, 0.20839, 0.50227, 0.81885" \
           );
         }
         cell_fall (table_iv_buf_24) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0380789, 0.080791, 0.143491, 0.316343, 0.496205", \
-            "0.065874, 0.109276, 0.171936, 0.344786, 0.524653", \
-            "0.105602, 0.155174, 0.217844, 0.390197, 0.569831", \
-            "0.17272, 0.23746, 0.30353, 0.47588, 0.65503", \
-            "0.21637, 0.29371, 0.3683, 0.54543, 0.72678" \
+            "0.037893, 0.0806628, 0.143634, 0.316711, 0.496977", \
+            "0.065301, 0.108886, 0.171597, 0.344845, 0.524766", \
+            "0.105625, 0.155074, 0.217621, 0.390211, 0.569692", \
+            "0.17257, 0.23738, 0.30368, 0.47594, 0.65563", \
+            "0.21616, 0.29349, 0.36825, 0.54566, 0.72754" \
           );
         }
         fall_transition (table_iv_buf_24) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0110622, 0.058119, 0.144759, 0.388141, 0.641841", \
-            "0.015443, 0.058815, 0.144861, 0.388175, 0.641839", \
-            "0.025677, 0.064521, 0.146819, 0.388573, 0.641856", \
-            "0.05196, 0.08729, 0.15882, 0.3933, 0.64488", \
-            "0.07686, 0.11457, 0.17955, 0.40663, 0.6547" \
+            "0.0108987, 0.0582583, 0.145312, 0.389753, 0.644026", \
+            "0.01423, 0.058716, 0.145239, 0.389637, 0.644783", \
+            "0.025728, 0.06464, 0.147443, 0.389883, 0.645192", \
+            "0.05264, 0.0884, 0.16014, 0.39504, 0.64843", \
+            "0.07769, 0.1153, 0.18168, 0.40861, 0.65817" \
           );
         }
       }
@@ -120,22 +120,22 @@ library (ivlane_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.10046, 0.114494, 0.117692, 0.11856, 0.11875", \
-            "0.105685, 0.11035, 0.111052, 0.113029, 0.113522", \
-            "0.13715, 0.125378, 0.128474, 0.131402, 0.13233", \
-            "0.278969, 0.223215, 0.220194, 0.221155, 0.222083", \
-            "0.466231, 0.371621, 0.359933, 0.355864, 0.355631" \
+            "0.0993568, 0.111398, 0.113893, 0.112732, 0.110562", \
+            "0.1044, 0.107573, 0.112111, 0.112362, 0.110535", \
+            "0.135424, 0.123196, 0.124492, 0.126036, 0.125239", \
+            "0.278522, 0.221584, 0.21236, 0.222577, 0.216117", \
+            "0.46564, 0.371221, 0.354082, 0.346836, 0.356084" \
           );
         }
         fall_power (energy_iv_buf_24) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.146397, 0.159808, 0.161733, 0.162504, 0.162684", \
-            "0.152021, 0.159031, 0.162775, 0.164616, 0.165149", \
-            "0.188686, 0.174754, 0.178294, 0.181042, 0.181857", \
-            "0.333656, 0.273639, 0.271826, 0.273399, 0.27438", \
-            "0.520903, 0.421636, 0.411305, 0.408703, 0.408804" \
+            "0.145744, 0.159353, 0.160914, 0.161672, 0.161868", \
+            "0.151631, 0.158164, 0.162391, 0.163952, 0.164447", \
+            "0.186982, 0.175113, 0.178286, 0.180715, 0.18292", \
+            "0.333387, 0.274827, 0.273213, 0.274151, 0.274715", \
+            "0.52032, 0.423484, 0.413499, 0.410859, 0.410241" \
           );
         }
       }

@@ -55,9 +55,9 @@ library (ivlane_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0243453;
-      rise_capacitance : 0.0243256;
-      fall_capacitance : 0.0243453;
+      capacitance : 0.0243333;
+      rise_capacitance : 0.0243301;
+      fall_capacitance : 0.0243333;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -73,44 +73,44 @@ library (ivlane_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0730179, 0.18476, 0.366586, 0.871018, 1.39627", \
-            "0.108995, 0.220305, 0.402307, 0.906827, 1.4321", \
-            "0.19424, 0.309145, 0.49073, 0.99526, 1.52055", \
-            "0.36286, 0.50457, 0.68323, 1.18514, 1.70931", \
-            "0.49089, 0.66384, 0.84191, 1.3411, 1.86428" \
+            "0.0726187, 0.184961, 0.366865, 0.871418, 1.39678", \
+            "0.108674, 0.220173, 0.402235, 0.90687, 1.43224", \
+            "0.194206, 0.309057, 0.490625, 0.9953, 1.52061", \
+            "0.36278, 0.50494, 0.68337, 1.18539, 1.70953", \
+            "0.4908, 0.66426, 0.84255, 1.34146, 1.86529" \
           );
         }
         rise_transition (table_iv_buf_24) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0224167, 0.163784, 0.423914, 1.14859, 1.90354", \
-            "0.023368, 0.163842, 0.423946, 1.1486, 1.90355", \
-            "0.036371, 0.16487, 0.423942, 1.1486, 1.90354", \
-            "0.07962, 0.18274, 0.42936, 1.15001, 1.90397", \
-            "0.12038, 0.21494, 0.44048, 1.15452, 1.90656" \
+            "0.0227942, 0.163901, 0.424172, 1.14904, 1.90462", \
+            "0.022878, 0.164029, 0.42429, 1.14938, 1.90448", \
+            "0.036904, 0.165073, 0.424284, 1.14948, 1.90477", \
+            "0.07997, 0.18387, 0.43028, 1.15083, 1.90541", \
+            "0.12197, 0.21734, 0.44239, 1.15626, 1.90832" \
           );
         }
         cell_fall (table_iv_buf_24) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0821534, 0.184222, 0.337494, 0.760793, 1.20123", \
-            "0.116947, 0.218803, 0.372204, 0.795626, 1.23613", \
-            "0.201942, 0.308141, 0.461218, 0.88469, 1.32531", \
-            "0.36281, 0.49574, 0.64824, 1.06954, 1.50878", \
-            "0.47613, 0.63691, 0.79224, 1.21102, 1.64968" \
+            "0.0816697, 0.183731, 0.337184, 0.760702, 1.20159", \
+            "0.116855, 0.218617, 0.371223, 0.795504, 1.23631", \
+            "0.201961, 0.308356, 0.461241, 0.8821, 1.32333", \
+            "0.36276, 0.49612, 0.64915, 1.06911, 1.50534", \
+            "0.47594, 0.63693, 0.79336, 1.21253, 1.64891" \
           );
         }
         fall_transition (table_iv_buf_24) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0255039, 0.136486, 0.340136, 0.910206, 1.50425", \
-            "0.026099, 0.136553, 0.340155, 0.91022, 1.50425", \
-            "0.038011, 0.138613, 0.340273, 0.91021, 1.50425", \
-            "0.08288, 0.16345, 0.34987, 0.91298, 1.50533", \
-            "0.12423, 0.19879, 0.36606, 0.91962, 1.50975" \
+            "0.0256972, 0.136576, 0.340471, 0.911085, 1.5053", \
+            "0.025745, 0.136621, 0.340509, 0.911077, 1.50586", \
+            "0.038406, 0.139121, 0.340731, 0.911315, 1.50589", \
+            "0.0834, 0.16501, 0.35146, 0.91426, 1.50669", \
+            "0.12461, 0.20116, 0.36895, 0.92128, 1.51204" \
           );
         }
       }
@@ -120,22 +120,22 @@ library (ivlane_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0654575, 0.0750328, 0.0759064, 0.0752373, 0.0738262", \
-            "0.0637341, 0.0727953, 0.0744896, 0.0743498, 0.0731115", \
-            "0.0647678, 0.0703789, 0.0729934, 0.0740848, 0.0734081", \
-            "0.0817338, 0.0783498, 0.0806814, 0.0829931, 0.0835692", \
-            "0.108839, 0.095344, 0.0967424, 0.0989461, 0.0999002" \
+            "0.0651923, 0.0751645, 0.0759877, 0.0751638, 0.073555", \
+            "0.0636143, 0.0723205, 0.0739883, 0.0736612, 0.0722251", \
+            "0.0648835, 0.0703668, 0.0730552, 0.0740349, 0.073182", \
+            "0.0818178, 0.0783665, 0.0815268, 0.0834029, 0.0838676", \
+            "0.10905, 0.0945165, 0.097315, 0.100098, 0.100639" \
           );
         }
         fall_power (energy_iv_buf_24) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0940696, 0.103687, 0.10467, 0.105124, 0.105254", \
-            "0.092368, 0.101292, 0.102839, 0.10365, 0.103967", \
-            "0.0937792, 0.0997596, 0.102311, 0.103936, 0.10461", \
-            "0.111755, 0.107133, 0.10968, 0.111905, 0.112797", \
-            "0.138701, 0.123485, 0.12506, 0.12727, 0.128166" \
+            "0.0938549, 0.103223, 0.103969, 0.10425, 0.104334", \
+            "0.092225, 0.100837, 0.101256, 0.102239, 0.102401", \
+            "0.0939775, 0.0998601, 0.10228, 0.103161, 0.103777", \
+            "0.111843, 0.107343, 0.109897, 0.111717, 0.112102", \
+            "0.138901, 0.123783, 0.12543, 0.12751, 0.128066" \
           );
         }
       }

@@ -55,9 +55,9 @@ library (ivlane_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0254457;
-      rise_capacitance : 0.0254064;
-      fall_capacitance : 0.0254457;
+      capacitance : 0.0253647;
+      rise_capacitance : 0.0253468;
+      fall_capacitance : 0.0253647;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -73,44 +73,44 @@ library (ivlane_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0481429, 0.120047, 0.23661, 0.559924, 0.896574", \
-            "0.082233, 0.153788, 0.270512, 0.59391, 0.93059", \
-            "0.144187, 0.221392, 0.337443, 0.660483, 0.9971", \
-            "0.26124, 0.35994, 0.47401, 0.79509, 1.13091", \
-            "0.3512, 0.47162, 0.5887, 0.90863, 1.2437" \
+            "0.0478091, 0.120222, 0.23691, 0.560324, 0.897365", \
+            "0.081911, 0.153849, 0.270656, 0.594196, 0.93128", \
+            "0.144121, 0.221297, 0.337511, 0.660703, 0.99758", \
+            "0.26126, 0.36005, 0.47434, 0.79585, 1.13152", \
+            "0.35096, 0.47165, 0.58915, 0.90944, 1.24507" \
           );
         }
         rise_transition (table_iv_buf_24) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0144553, 0.106375, 0.27588, 0.748124, 1.2401", \
-            "0.016596, 0.106427, 0.275916, 0.748132, 1.24011", \
-            "0.029677, 0.108959, 0.276373, 0.748115, 1.2401", \
-            "0.06228, 0.12747, 0.28203, 0.75024, 1.24116", \
-            "0.0932, 0.15759, 0.29484, 0.75508, 1.24414" \
+            "0.0143905, 0.106727, 0.276433, 0.748801, 1.24173", \
+            "0.016023, 0.106702, 0.276386, 0.749133, 1.24182", \
+            "0.029668, 0.109196, 0.276916, 0.749397, 1.24152", \
+            "0.06255, 0.1285, 0.28333, 0.752, 1.24255", \
+            "0.09509, 0.1591, 0.29649, 0.75768, 1.24661" \
           );
         }
         cell_fall (table_iv_buf_24) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0551573, 0.118491, 0.211286, 0.467168, 0.733417", \
-            "0.08798, 0.15123, 0.244111, 0.500051, 0.766317", \
-            "0.149036, 0.219052, 0.311815, 0.567175, 0.83332", \
-            "0.25496, 0.34632, 0.44012, 0.69389, 0.95929", \
-            "0.3282, 0.43926, 0.53983, 0.79373, 1.05842" \
+            "0.0548391, 0.118272, 0.211122, 0.467088, 0.733694", \
+            "0.087745, 0.150905, 0.243414, 0.499795, 0.766177", \
+            "0.149097, 0.219171, 0.311724, 0.566274, 0.83286", \
+            "0.25492, 0.34641, 0.44071, 0.69366, 0.95821", \
+            "0.32804, 0.43915, 0.54024, 0.79441, 1.0581" \
           );
         }
         fall_transition (table_iv_buf_24) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.0167139, 0.084225, 0.208423, 0.557001, 0.920319", \
-            "0.017963, 0.084371, 0.208469, 0.556991, 0.920328", \
-            "0.031527, 0.089404, 0.209667, 0.557019, 0.920317", \
-            "0.06525, 0.11372, 0.22036, 0.56117, 0.92269", \
-            "0.09653, 0.14575, 0.23926, 0.56865, 0.92758" \
+            "0.0165236, 0.0843928, 0.209088, 0.558643, 0.922182", \
+            "0.017534, 0.084465, 0.209062, 0.558724, 0.922824", \
+            "0.031653, 0.08957, 0.210388, 0.5585, 0.923162", \
+            "0.06593, 0.11501, 0.22189, 0.56341, 0.92537", \
+            "0.09788, 0.14783, 0.24164, 0.57137, 0.93059" \
           );
         }
       }
@@ -120,22 +120,22 @@ library (ivlane_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.081642, 0.093305, 0.094712, 0.0952111, 0.0953019", \
-            "0.0788846, 0.0873611, 0.0900797, 0.0913587, 0.0916416", \
-            "0.086658, 0.0898872, 0.0933067, 0.0957257, 0.0964045", \
-            "0.13348, 0.116534, 0.118454, 0.121234, 0.122404", \
-            "0.199045, 0.16253, 0.161949, 0.163816, 0.164975" \
+            "0.0808276, 0.0930895, 0.094329, 0.0941812, 0.0935532", \
+            "0.0786566, 0.0887417, 0.0914247, 0.0920929, 0.0916569", \
+            "0.0864165, 0.0894189, 0.0928999, 0.0949001, 0.0948721", \
+            "0.133548, 0.114956, 0.118625, 0.120697, 0.120897", \
+            "0.198972, 0.161713, 0.158736, 0.164733, 0.166781" \
           );
         }
         fall_power (energy_iv_buf_24) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.5616, 1.5552, 4.32, 7.2");
           values ( \
-            "0.117726, 0.129831, 0.131178, 0.131704, 0.131824", \
-            "0.115591, 0.126696, 0.129172, 0.130262, 0.130571", \
-            "0.125275, 0.128125, 0.131593, 0.133696, 0.134255", \
-            "0.174595, 0.155092, 0.157449, 0.160172, 0.161171", \
-            "0.240731, 0.201077, 0.200987, 0.203091, 0.204161" \
+            "0.117479, 0.129356, 0.130325, 0.130865, 0.130983", \
+            "0.11578, 0.126094, 0.127938, 0.129434, 0.129737", \
+            "0.125217, 0.128271, 0.131371, 0.133175, 0.134308", \
+            "0.174578, 0.155558, 0.157901, 0.160314, 0.160955", \
+            "0.240825, 0.201778, 0.201739, 0.203674, 0.204667" \
           );
         }
       }

@@ -9,7 +9,7 @@ module iv_buf_24 (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.3374, 0.3118);
+    (A => X) = (0.3375, 0.3117);
   endspecify
 endmodule
 `endcelldefine

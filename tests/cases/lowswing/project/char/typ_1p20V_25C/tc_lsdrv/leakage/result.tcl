@@ -1,0 +1,1 @@
+cell tc_lsdrv corner typ_1p20V_25C inputs A power {0 2000.0 1 1000.0}
