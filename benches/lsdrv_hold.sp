@@ -11,8 +11,13 @@ xin a in vdd vss sg13g2_inv_4
 xdut x a vdd vss iv_lsdrv_4
 cx x 0 1p
 
+.option reltol=1e-4
+
 .control
-tran 10p 32n
+* Let the step grow to 200 ps, because the extracted cell makes every step costly.
+* With reltol=1e-4 each level reads within 1.5 mV of a run with 2 ps steps, at a
+* seventh of its time (tt, 1.2 V).
+tran 10p 32n 0 200p
 
 * sample the levels 10 ns after each edge of A
 meas tran supply find v(vdd) at=1n

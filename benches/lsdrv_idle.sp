@@ -16,10 +16,11 @@ cx x 0 1p
 .option reltol=1e-4
 
 .control
-* Hold the step to 20 ns through the idle to keep the run short. Each source
+* Let the step grow to 500 ns through the idle to keep the run short. Each source
 * edge is a breakpoint that restarts the step small, and reltol=1e-4 keeps
-* every delay within 1 ps of a run with steps of 1 ps through the edges.
-tran 0.2n 200.0245u 0 20n
+* every delay within 1 ps of a run with steps of 1 ps through the edges. On the
+* extracted cell (tt, 1.2 V) every figure equals that of a run held to 20 ns.
+tran 0.2n 200.0245u 0 500n
 
 * sample the levels of the last steady cycle and of each idle
 meas tran supply find v(vdd) at=1n

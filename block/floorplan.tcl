@@ -33,8 +33,8 @@ proc bus_floorplan::place {name row_index site_index} {
     $inst setPlacementStatus FIRM
 }
 
-# Place the lanes corner to corner, launch in the lowest rows at the left edge and capture in
-# the highest rows at the right edge, so every lane is the longest route the core allows
+# Place each lane's flip-flop and driver at the left edge of the lowest rows, so that the lane
+# net crosses the whole core to its port on the right edge
 proc bus_floorplan::place_all {} {
     variable rows
     read_rows
@@ -43,10 +43,9 @@ proc bus_floorplan::place_all {} {
         error "floorplan: the core has $row_count rows, and the lanes need at least 20"
     }
     set last_site [expr {[[lindex $rows 0 1] getSiteCount] - 28}]
-    set top [expr {$row_count - 8}]
     for {set lane 0} {$lane < 8} {incr lane} {
         place launch_$lane $lane 1
-        place capture_$lane [expr {$top + $lane}] $last_site
+        place driver_$lane $lane 29
     }
 
     # Place the full-swing line between the lanes' rows
@@ -54,8 +53,8 @@ proc bus_floorplan::place_all {} {
     place launch_full [expr {$middle - 1}] 1
     place driver_full [expr {$middle - 1}] 29
     place capture_full $middle $last_site
-    puts "floorplan: lanes placed from rows 0 to 7 to rows $top to [expr {$row_count - 1}],\
-        [expr {$last_site - 1}] sites apart"
+    puts "floorplan: lane drivers placed in rows 0 to 7, the full-swing line in rows\
+        [expr {$middle - 1}] and $middle, [expr {$last_site - 29}] sites apart"
 }
 
 bus_floorplan::place_all

@@ -30,6 +30,8 @@ foreach corner $corners {
     puts [format "timing: %s setup %.3f ns hold %.3f ns" $corner $setup $hold]
 }
 foreach corner $corners {
-    puts "timing: path through driver_full at $corner"
-    report_checks -corner $corner -path_delay max -through [get_pins driver_full/X] -format full -digits 3
+    foreach driver {driver_full driver_0} {
+        puts "timing: path through $driver at $corner"
+        report_checks -corner $corner -path_delay max -through [get_pins $driver/X] -format full -digits 3
+    }
 }

@@ -65,8 +65,9 @@ finding today, or the later step that will, by its subject.
        them passed.
      - high
      - S3 bounds the swing at each supply (0.40, 0.25 and 0.10 V).
-     - Rows ``lsdrv_swing_1v2``, ``lsdrv_swing_1v0`` and ``lsdrv_swing_0v8`` in
-       ``signoff/ivlane.spec.toml``. Their bench comes with iv_lsdrv_4.
+     - Rows ``lsdrv_swing_1v2``, ``lsdrv_swing_1v0`` and ``lsdrv_swing_0v8``
+       (``benches/lsdrv_swing.sp``), binding on the extracted iv_lsdrv_4 at every corner. The
+       0.8 V row misses and stays on ``signoff/pending`` with its measured figure.
    * - R8
      - 7 by 7 grids over 13 arcs took about 63 minutes per corner on one thread.
      - high
@@ -98,9 +99,10 @@ finding today, or the later step that will, by its subject.
      - medium
      - The low-swing levels are defined once as vdd expressions in ``signoff/ivlane.toml``, and
        characterisation reads the same entries.
-     - The iv_lsdrv_4 step. As groundwork, characterisation already reads its corners from
-       ``signoff/ivlane.toml``, through Python's tomllib (``char/config.py``, tested in
-       ``tests/config.test``), which is where it will read the ``levels`` entries.
+     - The ``levels`` entry of iv_lsdrv_4 in ``signoff/ivlane.toml``, which signoff's logic check
+       and characterisation both read (``cells::levels`` in ``char/cells.tcl``, tested in
+       ``tests/lowswing.test``). An input with levels is driven between them in both, and the
+       thresholds of ``ivlane_ls`` follow the measured levels of each corner.
    * - R13
      - An n-well island for MU0 and MU1 of iv_lsrcv_1 needs 1.8 um (NW.b1) to every other well
        in a 3.78 um row.
@@ -136,8 +138,9 @@ or ``signoff/pending`` until its cell closes it.
      - The clamps of iv_lsdrv_4 must hold their levels with a static bias, which counts in its
        leakage. Rows ``lsdrv_idle_low``, ``lsdrv_idle_high`` (X after 100 us of idle) and
        ``lsdrv_idle_first_edge`` (first edge after idle against Liberty) are added.
-     - The three rows, pending until the iv_lsdrv_4 step. The decay figures come from
-       ``benches/clamp_decay.sp``, run with ngspice 45 at both corners on 2026-12-19.
+     - The three rows, binding on the extracted iv_lsdrv_4 since its layout step (see the
+       revision 3 table below). The decay figures come from ``benches/clamp_decay.sp``, run with
+       ngspice 45 at both corners on 2026-12-19.
    * - C2
      - iv_lsrcv_1 is checked only while its boost is renewed every 2 ns. A bit held for 100 us
        at ss and 125 C loses the boosted charge to leakage (1 nA on 10 fF is 0.1 V per us), and
@@ -175,8 +178,11 @@ Revision 3 answers the three cases of the second review as follows. The rows it 
        estimate), so an idle line holds its level. The bias counts in the cell's leakage.
        Row S11 holds X within the S1 and S2 bounds after 100 us of idle and bounds the first edge
        after it at 1.05 times its Liberty delay.
-     - The iv_lsdrv_4 circuit step (bias sized on the schematic, S11 held there) and the layout
-       step (S11 binding on the extracted netlist).
+     - MU12 and MD12 in ``cells/iv_lsdrv_4/iv_lsdrv_4.cdl`` and its layout. Rows
+       ``lsdrv_idle_low``, ``lsdrv_idle_high`` and ``lsdrv_idle_first_edge``
+       (``benches/lsdrv_idle.sp``) bind on the extracted netlist at every corner, and the fault
+       ``lsdrv_bias_gate`` (MU12's gate cut) must fail ``lsdrv_idle_low``. The first-edge row
+       misses at ss and stays on ``signoff/pending`` with its measured figure.
    * - C2
      - iv_lsrcv_1 gets a weak static path that holds X in either state while A is constant.
        Row S12 holds A at each low-swing level for 100 us at every corner before the next edge.

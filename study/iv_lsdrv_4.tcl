@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char/spice.tcl]
 source [file join $root char/measure.tcl]
 source [file join $root char/report.tcl]
+source [file join $root char/cells.tcl]
 
 # Set the corners, supplies, loads and stimulus
 set corners {tt 25 ss 125 ff -40}
@@ -23,8 +24,9 @@ set level_supplies {1.2 1.0}
 
 # Give each cell a tag for its nodes and a kind. A low-swing cell is timed at the middle of its
 # own swing and charges its load by that swing, a full-swing cell is timed at half VDD and charges
-# it by VDD.
-set cells {ls iv_lsdrv_4 low kit sg13g2_buf_16 full}
+# it by VDD. iv_lsdrv_4 is the netlist extracted from the layout, iv_lsdrv_4_schematic the CDL.
+set cells {sch iv_lsdrv_4_schematic low ls iv_lsdrv_4 low kit sg13g2_buf_16 full}
+set schematic_name iv_lsdrv_4_schematic
 set driver sg13g2_inv_4
 
 # Number the benches, one for each supply and load
@@ -262,17 +264,25 @@ proc corner_figures {log} {
     return $figures
 }
 
-# Write the schematic for ngspice, each CDL transistor an instance of the kit's subcircuit
-proc schematic_netlist {cdl cell path} {
+# Write the schematic for ngspice, each CDL transistor an instance of the kit's subcircuit, under
+# its own name so that the extracted cell can sit beside it
+proc schematic_netlist {cdl cell path {name ""}} {
+    if {$name eq ""} {
+        set name $cell
+    }
     set cards [spice::subcircuit $cdl $cell]
-    set lines [list "* $cell schematic, from $cdl" [lindex $cards 0]]
+    set header [lindex $cards 0]
+    if {![regsub -nocase {^(\.subckt\s+)\S+} $header "\\1$name" header]} {
+        error "$cdl: no .subckt card for $cell"
+    }
+    set lines [list "* $cell schematic, from $cdl" $header]
     foreach card [lrange $cards 1 end] {
         if {[string match -nocase m* $card]} {
             set card X$card
         }
         lappend lines $card
     }
-    lappend lines ".ends $cell"
+    lappend lines ".ends $name"
     report::write $path "[join $lines \n]\n"
     return $path
 }
@@ -418,7 +428,7 @@ proc missing_points {corner_figures cell reason} {
 }
 
 # Write the document
-proc document_text {sizes corner_figures made seconds} {
+proc document_text {sizes corner_figures configured made seconds} {
     global corners cells level_supplies least_swing settle_limit
     foreach name {MU10 MD10 MU11 MD11 MU7 MD7 MU12 MD12} {
         lassign [dict get $sizes $name] width($name) length($name) fingers($name)
@@ -466,11 +476,12 @@ proc document_text {sizes corner_figures made seconds} {
         supply (1.2 V, 1.0 V and 0.8 V) and load (1 pF and 5 pF). In each bench one source, a\
         500 MHz square wave with 100 ps edges, drives iv_lsdrv_4 and the kit's sg13g2_buf_16,\
         each through its own sg13g2_inv_4, and each cell has its own supply, so its energy holds\
-        only its own current. iv_lsdrv_4 is simulated from its schematic, with each CDL\
-        transistor turned into an instance of the kit's model subcircuit. sg13g2_buf_16 and the\
-        drivers are the netlists that sign-off extracts with rc parasitics from the kit's\
-        layout, so the kit buffer carries the resistance and capacitance of its wiring and\
-        iv_lsdrv_4 does not."]
+        only its own current. iv_lsdrv_4 is simulated twice in the same run. The rows named\
+        iv_lsdrv_4 are the netlist that sign-off extracts with rc parasitics from its layout,\
+        and the rows named iv_lsdrv_4_schematic are its CDL, with each transistor turned into an\
+        instance of the kit's model subcircuit. sg13g2_buf_16 and the drivers are the netlists\
+        that sign-off extracts with rc parasitics from the kit's layout, so the kit buffer and\
+        the extracted iv_lsdrv_4 both carry the resistance and capacitance of their wiring."]
     append text \n
     append text [report::paragraph "A run lasts 10 cycles, and the last two are measured. X is\
         sampled at the start of each source edge, which ends a half-cycle. The low level is the\
@@ -517,14 +528,38 @@ proc document_text {sizes corner_figures made seconds} {
         append text [report::paragraph "X of sg13g2_buf_16 stops short of a rail at $points."]
     }
 
-    # Compare the energy per bit at the typical corner
+    # Compare the layout with the schematic at the typical corner
     set typical [dict get $corner_figures tt]
+    append text "\n## Layout against schematic\n\n"
+    set sentences {}
+    foreach load {1 5} {
+        set drawn [dict get $typical [list iv_lsdrv_4 1.2 $load]]
+        set drafted [dict get $typical [list iv_lsdrv_4_schematic 1.2 $load]]
+        set parts {}
+        foreach name {rise fall} {
+            if {![string is double -strict [dict get $drawn $name]]
+                    || ![string is double -strict [dict get $drafted $name]]} {
+                lappend parts "no $name delay to compare"
+                continue
+            }
+            lappend parts [format "%s %.1f ps against %.1f ps (%.2f)" $name [dict get $drawn $name] \
+                [dict get $drafted $name] [measure::ratio "$name delay" [dict get $drawn $name] \
+                [dict get $drafted $name]]]
+        }
+        lappend sentences [format "At %s pF the extracted cell gives %s, and swings %s V against\
+            %s V." $load [join $parts ", "] [figure_text [dict get $drawn swing] %.3f] \
+            [figure_text [dict get $drafted swing] %.3f]]
+    }
+    append text [report::paragraph "At tt, 1.2 V the wiring of the layout slows iv_lsdrv_4 as\
+        follows, with the ratio of extracted to schematic delay in parentheses. [join $sentences { }]"]
+
+    # Compare the energy per bit at the typical corner
     set ours [dict get $typical {iv_lsdrv_4 1.2 1}]
     set kit [dict get $typical {sg13g2_buf_16 1.2 1}]
     set ratio [measure::ratio "energy per bit" [dict get $ours energy] [dict get $kit energy]]
     append text "\n## Energy per bit\n\n"
     append text [report::paragraph [format "The square wave carries two bits a cycle, so the\
-        energy per bit is half the energy per cycle. At tt, 1.2 V and 1 pF iv_lsdrv_4 takes\
+        energy per bit is half the energy per cycle. At tt, 1.2 V and 1 pF the extracted iv_lsdrv_4 takes\
         %.3f pJ a bit and sg13g2_buf_16 %.3f pJ, a ratio of %.2f. In a cycle iv_lsdrv_4 spends\
         %.3f pJ on the load against %.3f pJ for sg13g2_buf_16, but %.3f pJ inside the cell\
         against %.3f pJ." [expr {[dict get $ours energy] / 2}] \
@@ -558,12 +593,22 @@ proc document_text {sizes corner_figures made seconds} {
         [dict get $high greatest] [expr {[dict get $high share_miss] * 1e3}] \
         [expr {[dict get $high distance_miss] * 1e3}]]]
 
+    append text \n
+    lassign $configured most_low least_high
+    set at [lmap expression $configured {format %.2f [cells::level_value $expression 1.2]}]
+    append text [report::paragraph [format "signoff reads the levels entry of an output as the\
+        most that a 0 may be and the least that a 1 may be, and characterisation times X between\
+        its measured resting levels, so the entry in signoff/ivlane.toml is a bound with a margin\
+        over the corner spread rather than the fit. It is \[\"%s\", \"%s\"\], which is %s V\
+        and %s V at 1.2 V." $most_low $least_high {*}$at]]
+
     append text "\n## Run\n\n"
     append text [report::paragraph [format "These figures were made by `tclsh\
         study/iv_lsdrv_4.tcl` %s, which took %.0f s with the three corners run side by side.\
         You can repeat them with `make study`, which first extracts the kit cells with `signoff\
-        extract signoff/kit.toml sg13g2_buf_16 sg13g2_inv_4`. The decks, the logs and the\
-        schematic netlist for ngspice are left in build/study/iv_lsdrv_4." $made $seconds]]
+        extract signoff/kit.toml sg13g2_buf_16 sg13g2_inv_4` and iv_lsdrv_4 with `make extract`.\
+        The decks, the logs and the schematic netlist for ngspice are left in\
+        build/study/iv_lsdrv_4." $made $seconds]]
     return $text
 }
 
@@ -612,7 +657,7 @@ proc run_corners {folder decks} {
 
 # Run the study and write the document
 proc study {} {
-    global root env corners
+    global root env corners schematic_name
     cd $root
     if {![info exists env(PDK_ROOT)]} {set env(PDK_ROOT) /opt/pdk}
     set folder $root/build/study/iv_lsdrv_4
@@ -621,8 +666,14 @@ proc study {} {
 
     # Check the netlists and write the schematic for ngspice
     spice::checked_netlist $cdl iv_lsdrv_4 {X A VDD VSS}
+    set extracted $root/build/extracted/iv_lsdrv_4.spice
+    if {![file exists $extracted]} {
+        error "$extracted is missing, run make extract"
+    }
     file mkdir $folder
-    set netlists [list [schematic_netlist $cdl iv_lsdrv_4 $folder/iv_lsdrv_4.spice] \
+    set netlists [list \
+        [schematic_netlist $cdl iv_lsdrv_4 $folder/$schematic_name.spice $schematic_name] \
+        [spice::checked_netlist $extracted iv_lsdrv_4 {X A VDD VSS}] \
         {*}[kit_netlists $root/build/extracted]]
 
     # Write one deck a corner and run them
@@ -645,8 +696,12 @@ proc study {} {
         dict set corner_figures $process $result
     }
     set made [report::run_name $root [list $document]]
-    report::write $document [document_text [device_sizes $cdl iv_lsdrv_4] $corner_figures $made \
-        $seconds]
+    set entry [cells::entry iv_lsdrv_4]
+    if {![dict exists $entry levels X]} {
+        error "signoff/ivlane.toml gives iv_lsdrv_4 no levels for X"
+    }
+    report::write $document [document_text [device_sizes $cdl iv_lsdrv_4] $corner_figures \
+        [dict get $entry levels X] $made $seconds]
     puts "study: wrote $document"
 }
 

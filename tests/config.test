@@ -69,7 +69,7 @@ test project-corners {the project's configuration has its three corners in order
     list [corner_keys $config name] [corner_keys $config vdd] [corner_keys $config process] \
         [corner_keys $config temp] [corner_keys $config lib]
 } -result [list {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C} {1.2 1.08 1.32} {tt ss ff} \
-    {25 125 -40} {lib/ivlane_typ_1p20V_25C.lib lib/ivlane_slow_1p08V_125C.lib lib/ivlane_fast_1p32V_m40C.lib}]
+    {25 125 -40} {{lib/ivlane_typ_1p20V_25C.lib lib/ivlane_ls_typ_1p20V_25C.lib} {lib/ivlane_slow_1p08V_125C.lib lib/ivlane_ls_slow_1p08V_125C.lib} {lib/ivlane_fast_1p32V_m40C.lib lib/ivlane_ls_fast_1p32V_m40C.lib}}]
 
 test project-includes {the project's includes add their rows and leave no include key} -body {
     set config [config::load signoff/ivlane.toml]

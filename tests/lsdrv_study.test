@@ -78,6 +78,14 @@ test schematic-instances {each CDL transistor becomes an instance and other card
     set lines
 } -result {{.SUBCKT small_cdl X A VDD VSS} {XMP0 X A VDD VDD sg13_lv_pmos m=1 w=2.00u l=130.00n  ng=2} {XMN0 X A VSS VSS sg13_lv_nmos m=1 w=0.15u l=10.00u ng=1} {R0 X VSS 1Meg} {.ends small_cdl} {}}
 
+test schematic-renamed {the schematic can be written under another name} -body {
+    set path [schematic_netlist $cases/small.cdl small_cdl $runs/renamed.spice small_schematic]
+    set file [open $path r]
+    set lines [split [read $file] \n]
+    close $file
+    list [lindex $lines 1] [lindex $lines end-1]
+} -result {{.SUBCKT small_schematic X A VDD VSS} {.ends small_schematic}}
+
 test schematic-missing {a CDL without the cell fails} -body {
     schematic_netlist $cases/small.cdl iv_lsdrv_4 $runs/missing.spice
 } -returnCodes error -result "spice: $cases/small.cdl has no subcircuit iv_lsdrv_4"
@@ -214,7 +222,7 @@ test log-figures {the log of a corner gives figures and static currents for ever
     list [llength [dict keys $figures]] \
         [rounded [dict get $figures {iv_lsdrv_4 1.0 5}] {swing rise static_low static_high}] \
         [rounded [dict get $figures {sg13g2_buf_16 0.8 1}] {swing share}]
-} -result {12 {0.5600 230.0000 1.0000 1.0000} {0.7980 0.6400}}
+} -result {18 {0.5600 230.0000 1.0000 1.0000} {0.7980 0.6400}}
 
 test log-no-swing {a point without edge lines and with crossed levels reads no swing} -body {
     set log [log_text "edge iv_lsdrv_4 0.8 5 *" {
@@ -346,12 +354,12 @@ foreach process {tt ss ff} {
         "study iv_lsdrv_4 0.8 5 high9 *" "study iv_lsdrv_4 0.8 5 high9 0.21"}]]
 }
 set sizes [device_sizes cells/iv_lsdrv_4/iv_lsdrv_4.cdl iv_lsdrv_4]
-set text [document_text $sizes $corner_figures "at commit 65607fc on a day" 123.4]
+set text [document_text $sizes $corner_figures {0.35 {vdd - 0.35}} "at commit 65607fc on a day" 123.4]
 set flat [regsub -all {\s+} $text " "]
 
 test document-sections {the document has its sections in order} -body {
     regexp -all -inline -line {^#+ .*$} $text
-} -result {{# iv_lsdrv_4 sizing study} {## Test bench} {## Results} {### tt, 25 C} {### ss, 125 C} {### ff, -40 C} {## Energy per bit} {## Static current} {## Levels for characterisation} {## Run}}
+} -result {{# iv_lsdrv_4 sizing study} {## Test bench} {## Results} {### tt, 25 C} {### ss, 125 C} {### ff, -40 C} {## Layout against schematic} {## Energy per bit} {## Static current} {## Levels for characterisation} {## Run}}
 
 test document-missing {points that do not swing are named in the text and the table} -body {
     list [regexp {X of iv_lsdrv_4 does not swing at tt 0.8 V 5 pF, ss 0.8 V 5 pF and ff 0.8 V 5 pF\.} $flat] \
@@ -362,12 +370,20 @@ test document-ratio {the energy per bit ratio compares the two cells at tt, 1.2 
     regexp {iv_lsdrv_4 takes 0.450 pJ a bit and sg13g2_buf_16 0.780 pJ, a ratio of 0.58} $flat
 } -result 1
 
+test document-layout {the extracted cell is compared with its schematic at tt and 1.2 V} -body {
+    regexp {At 1 pF the extracted cell gives rise 230.0 ps against 230.0 ps \(1.00\), fall 170.0 ps against 170.0 ps \(1.00\), and swings 0.560 V against 0.560 V\.} $flat
+} -result 1
+
 test document-sizes {the sizes are read from the schematic} -body {
     regexp {MU10 has 120 um of PMOS in 99 fingers and MD10 60 um of NMOS in 75 fingers} $flat
 } -result 1
 
 test document-levels {the proposal is given as a levels entry} -body {
     regexp {The proposed levels entry of X is \["[^"]+", "[^"]+"\]\.} $flat
+} -result 1
+
+test document-bound {the configured levels are given beside the fit at 1.2 V} -body {
+    regexp {It is \["0.35", "vdd - 0.35"\], which is 0.35 V and 0.85 V at 1.2 V\.} $flat
 } -result 1
 
 test document-lines {the run is named and every line outside a table keeps within 100 columns} -body {

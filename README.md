@@ -14,7 +14,7 @@ taps under both rails, and have their rails and pins on Metal1.
 | cell | function | state |
 |---|---|---|
 | iv_buf_24 | X = A, 1.5 times the drive of sg13g2_buf_16 | drawn and characterised at tt, ss and ff |
-| iv_lsdrv_4 | low-swing driver, X held near Vtn and VDD - \|Vtp\| | schematic sized ([study](doc/study/iv_lsdrv_4.md)) and held by signoff to its rows on the schematic; not drawn yet |
+| iv_lsdrv_4 | low-swing driver, X held near Vtn and VDD - \|Vtp\| | drawn, characterised in the low-swing library at tt, ss and ff, and in the block ([study](doc/study/iv_lsdrv_4.md)) |
 | iv_lsrcv_1 | bootstrapped low-to-full-swing restorer | not drawn yet |
 | iv_bufsl_8, iv_bufsl_4 | X = A and not SLEEP, with an sg13_hv_pmos header | not drawn yet |
 | iv_lsdrva_4 | adaptive low or full swing driver, set by CTRL | not drawn yet |
@@ -46,6 +46,12 @@ and `make clean`. `make -j 2` runs independent jobs side by side.
 | LEF | `cells/CELL/CELL.lef` | `magic/lef.tcl`, with Metal1 and up only |
 | Verilog | `cells/CELL/CELL.v` | function by hand, specify block by `char/verilog.tcl` |
 | Liberty | `lib/LIBRARY_CORNER.lib` | `char/liberty.tcl`, from ngspice runs ([characterisation](doc/characterisation.md)) |
+
+There are two libraries a corner. `ivlane` holds the full-swing cells with the kit's thresholds,
+and `ivlane_ls` holds the low-swing cells, whose thresholds follow the measured levels of the
+low-swing output at that corner. The `levels` entry of a low-swing cell in `signoff/ivlane.toml`
+gives the most that a 0 may be and the least that a 1 may be, as expressions of vdd, and both
+characterisation and signoff read it.
 
 GDS and extracted netlists are built under `build/` and never committed.
 

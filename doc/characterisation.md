@@ -19,20 +19,23 @@ Each cell has a `cells/CELL/cell.tcl` that sets the fields below.
 | `cell(arcs)` | one dict an arc: `related`, `output`, `sense` and, for a side input, `when` |
 | `cell(slews)` | input transitions in ns, 20% to 80% |
 | `cell(loads)` | output loads in pF |
-| `cell(settle)` | wait between the two input edges, in ns per pF of load |
+| `cell(settle)`, `cell(settle_base)` | time that each edge is followed, in ns per pF of load and in ns (default 0.5 ns) |
 
 ## Measurements
 
-Each grid point is one transient with a rising and a falling input edge, driven by a straight ramp
-whose 20% to 80% time is the table's slew, which is what signoff's `arcs` check drives. The input is
-held long enough for the output to settle, and the job fails if the output is more than 1% of the
-swing from its rail before or after an edge.
+Each grid point runs two transients, one for each input edge, and each starts from the operating
+point of the input state before its edge. The input is a straight ramp whose time between the
+library's slew thresholds is the table's slew, which is what signoff's `arcs` check drives. The
+edge is followed long enough for the output to settle, and the job fails if the output is more than
+1% of its swing from its level before or after an edge. The deck integrates by Gear with
+`trtol=1 reltol=1e-4`, because the step may grow to a hundredth of a long settling window, and
+trapezoidal steps that long ring in the source currents.
 
 | figure | definition |
 |---|---|
-| delay | input crossing 50% of VDD to output crossing 50% of VDD |
-| transition | output crossing 20% to 80% of VDD (80% to 20% when falling) |
-| internal energy | VDD times the supply current integrated over the edge's half of the run, less the leakage over that time and less the load's CL x VDD x Vswing where the edge charges the load |
+| delay | input crossing its threshold to output crossing its threshold |
+| transition | output crossing the lower to the upper slew threshold (upper to lower when falling) |
+| internal energy | VDD times the supply current integrated over the edge's transient, less the leakage of the input state that the edge ends in over that time, and less the load's CL x VDD x Vswing where the edge charges the load |
 | input capacitance | charge that the input source delivers on one edge, over the swing; the Liberty value is the greatest over the grid |
 | leakage | VDD times the supply current at the operating point of each input state |
 
@@ -41,8 +44,34 @@ Two hand calculations in `tests/char.test` hold these definitions. An ideal swit
 of ideal switches, a 10 fF input capacitor and a 1 Mohm resistor must give the RC delays and
 transitions, 10 fF of input capacitance and V / R of leakage, each within 2%.
 
-`char/liberty.tcl` writes `build/views/LIBRARY_CORNER.lib` with the kit's units and thresholds and
-the operating conditions of the locked corners. `char/verilog.tcl` writes the specify block of
+## Thresholds and low-swing outputs
+
+The library `ivlane` uses the kit's thresholds, 50% of VDD for delay and 20% to 80% for slew. The
+library `ivlane_ls` holds the cells whose output swings between clamp levels, and a cell belongs
+there when its entry in `signoff/ivlane.toml` gives `levels` for an output. At each corner the arc
+deck measures the output's resting levels in both input states, fails if they lie outside the
+`levels` bounds, and sets the output threshold half way between them and the slew thresholds at
+20% and 80% of the swing, each rounded to a whole percent of VDD. The input threshold is the middle
+of the input's own levels. Every arc of a library must come out with the same thresholds, because a
+Liberty file has one set, and `char/liberty.tcl` fails otherwise.
+
+| corner | low / high level of iv_lsdrv_4 (V) | input, output (%) | slew (%) |
+|---|---|---|---|
+| typ_1p20V_25C | 0.261 / 0.928 | 50, 50 | 33 to 66 |
+| slow_1p08V_125C | 0.199 / 0.881 | 50, 50 | 31 to 69 |
+| fast_1p32V_m40C | 0.286 / 1.031 | 50, 50 | 33 to 67 |
+
+The levels in this table come from the characterisation of the extracted iv_lsdrv_4 in
+`make char` at the commit that adds its layout. The clamps reach their resting level on the small
+bias current of MU12 or MD12, so iv_lsdrv_4 follows each edge for 60 ns plus 250 ns per pF of
+load. Its slews stop at 0.33 ns, because a slower input edge keeps the boost on past the clamp
+level and X dips far below it (0.04 V at tt for a 7.6 ns input ramp into 0.4 pF), and takes about
+1 us to climb back.
+
+## Views
+
+`char/liberty.tcl` writes `build/views/LIBRARY_CORNER.lib` with the kit's units, the thresholds
+above and the operating conditions of the locked corners. `char/verilog.tcl` writes the specify block of
 `build/views/CELL.v` from the typical Liberty, taking each arc's delays at the middle point of its
 tables. `make update-views` copies the built views over the committed ones (`lib/` and `cells/`),
 and `signoff run` holds the two equal through its `rebuilt` entries.
