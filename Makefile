@@ -159,6 +159,7 @@ $(BLOCK_RESULTS)/6_final.odb: $(wildcard block/*) $(GDS) $(LEF) $(LIBERTY)
 		openroad -no_splash -no_init -threads 1 -exit block/timing.tcl > $(BLOCK_WORK)/timing.txt 2>&1 \
 		|| { cat $(BLOCK_WORK)/timing.txt; echo "block: the timing report failed"; exit 1; }
 	@grep '^timing: .* setup' $(BLOCK_WORK)/timing.txt
+	@grep 'detailed route wire length' $(BLOCK_WORK)/timing.txt | sed 's/^.*Net /block: /'
 
 # Studies, outside CI
 study: $(EXTRACTED) $(KIT_EXTRACTED)

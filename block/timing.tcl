@@ -35,3 +35,7 @@ foreach corner $corners {
         report_checks -corner $corner -path_delay max -through [get_pins $driver/X] -format full -digits 3
     }
 }
+
+# Report the routed length and layers of each long net
+report_wire_length -net {lane[0] lane[1] lane[2] lane[3] lane[4] lane[5] lane[6] lane[7] full_line} \
+    -detailed_route -verbose
