@@ -79,6 +79,19 @@ proc finger {x y0 y1} {
     poly [expr {$x + 0.19}] $y0 [expr {$x + 0.32}] $y1
 }
 
+# Find column j of a device group that starts at x0
+proc column_at {x0 j} {
+    global pitch
+    return [expr {$x0 + $j * $pitch}]
+}
+
+# Draw a row of gate fingers from column 0 of a group
+proc finger_row {x0 count y0 y1} {
+    for {set j 0} {$j < $count} {incr j} {
+        finger [column_at $x0 $j] $y0 $y1
+    }
+}
+
 # Draw a Metal1 track segment
 proc track {t x0 x1} {
     global track
@@ -284,45 +297,37 @@ track 0 [expr {[lx 30] - $m}] [expr {$od1_x + $m}]
 m1 [expr {$od1_x - $m}] [lindex $track(0) 0] [expr {$od1_x + $m}] [lindex $track(4) 1]
 
 # Clamp switches MU11 and MD11
-proc l7x {j} {
-    global l7 pitch
-    return [expr {$l7 + $j * $pitch}]
-}
-paint_box pdiff [expr {$l7 - 0.15}] 2.10 [expr {[l7x 25] + 0.15}] $p_top
-paint_box ndiff [expr {$l7 - 0.15}] $n_bottom [expr {[l7x 19] + 0.15}] 1.27
-for {set j 0} {$j < 25} {incr j} {
-    finger [l7x $j] 1.83 3.48
-}
-for {set j 0} {$j < 19} {incr j} {
-    finger [l7x $j] 0.30 1.53
-}
-poly [expr {$ou1_x - 0.15}] 1.83 [expr {[l7x 24] + 0.32}] 2.01
-poly [expr {$od1_x - 0.15}] 1.35 [expr {[l7x 18] + 0.32}] 1.53
+paint_box pdiff [expr {$l7 - 0.15}] 2.10 [expr {[column_at $l7 25] + 0.15}] $p_top
+paint_box ndiff [expr {$l7 - 0.15}] $n_bottom [expr {[column_at $l7 19] + 0.15}] 1.27
+finger_row $l7 25 1.83 3.48
+finger_row $l7 19 0.30 1.53
+poly [expr {$ou1_x - 0.15}] 1.83 [expr {[column_at $l7 24] + 0.32}] 2.01
+poly [expr {$od1_x - 0.15}] 1.35 [expr {[column_at $l7 18] + 0.32}] 1.53
 
 # Collect ou4 of MU11 on a bus under the VDD rail
 for {set j 0} {$j <= 25} {incr j} {
     if {$j % 2 == 0} {
-        column pdc [l7x $j] {2.17 2.51} 2.12 2.72
+        column pdc [column_at $l7 $j] {2.17 2.51} 2.12 2.72
     } else {
-        column pdc [l7x $j] {2.73 3.07} 2.68 3.34
+        column pdc [column_at $l7 $j] {2.73 3.07} 2.68 3.34
     }
 }
-m1 [expr {[l7x 1] - $m}] 3.14 [expr {[l7x 25] + $m}] 3.34
-via [l7x 13] 3.25
+m1 [expr {[column_at $l7 1] - $m}] 3.14 [expr {[column_at $l7 25] + $m}] 3.34
+via [column_at $l7 13] 3.25
 
 # Collect od4 of MD11 on a bus over the VSS rail
 for {set j 0} {$j <= 19} {incr j} {
     if {$j % 2 == 0} {
-        column ndc [l7x $j] {1.00} 0.95 1.21
+        column ndc [column_at $l7 $j] {1.00} 0.95 1.21
     } else {
-        column ndc [l7x $j] {0.55} 0.45 0.76
+        column ndc [column_at $l7 $j] {0.55} 0.45 0.76
     }
 }
-m1 [expr {[l7x 1] - $m}] 0.45 [expr {[l7x 19] + $m}] 0.76
-via [l7x 9] 0.595 v
+m1 [expr {[column_at $l7 1] - $m}] 0.45 [expr {[column_at $l7 19] + $m}] 0.76
+via [column_at $l7 9] 0.595 v
 
 # Feedback inverter XIF1, its gates contacted under the X plate
-set c0 [expr {[l7x 25] + $pitch}]
+set c0 [expr {[column_at $l7 25] + $pitch}]
 proc cx {k} {
     global c0 pitch
     return [expr {$c0 + $k * $pitch}]
@@ -355,34 +360,26 @@ line $of1_low [expr {[lx 16] - 0.145}] [expr {[lx 31] + 0.10}]
 
 # Output devices MU10 and MD10
 set l8 [cx 4]
-proc l8x {j} {
-    global l8 pitch
-    return [expr {$l8 + $j * $pitch}]
-}
-paint_box pdiff [expr {$l8 - 0.04}] 2.09 [expr {[l8x 99] + 0.15}] $p_top
-paint_box ndiff [expr {$l8 - 0.15}] $n_bottom [expr {[l8x 75] + 0.15}] 1.28
-for {set j 0} {$j < 99} {incr j} {
-    finger [l8x $j] 1.83 3.48
-}
-for {set j 0} {$j < 75} {incr j} {
-    finger [l8x $j] 0.30 1.53
-}
-poly [expr {$l8 + 0.19}] 1.83 [expr {[l8x 98] + 0.32}] 2.01
-poly [expr {$l8 + 0.19}] 1.35 [expr {[l8x 74] + 0.32}] 1.53
+paint_box pdiff [expr {$l8 - 0.04}] 2.09 [expr {[column_at $l8 99] + 0.15}] $p_top
+paint_box ndiff [expr {$l8 - 0.15}] $n_bottom [expr {[column_at $l8 75] + 0.15}] 1.28
+finger_row $l8 99 1.83 3.48
+finger_row $l8 75 0.30 1.53
+poly [expr {$l8 + 0.19}] 1.83 [expr {[column_at $l8 98] + 0.32}] 2.01
+poly [expr {$l8 + 0.19}] 1.35 [expr {[column_at $l8 74] + 0.32}] 1.53
 
 # Draw the drain columns wide and the source columns narrow
 for {set j 1} {$j <= 99} {incr j} {
     if {$j % 2 == 1} {
-        column pdc [l8x $j] {2.16 2.50 2.84} 2.11 3.05 0.21
+        column pdc [column_at $l8 $j] {2.16 2.50 2.84} 2.11 3.05 0.21
     } else {
-        column pdc [l8x $j] {3.07} 3.02 3.56
+        column pdc [column_at $l8 $j] {3.07} 3.02 3.56
     }
 }
 for {set j 0} {$j <= 75} {incr j} {
     if {$j % 2 == 1} {
-        column ndc [l8x $j] {0.55 0.89} 0.50 1.10 0.21
+        column ndc [column_at $l8 $j] {0.55 0.89} 0.50 1.10 0.21
     } else {
-        column ndc [l8x $j] {0.55} 0.0 0.76
+        column ndc [column_at $l8 $j] {0.55} 0.0 0.76
     }
 }
 
@@ -400,13 +397,13 @@ for {set j 0} {$j <= 75} {incr j} {
 # block must land X on the strap with at least four Via1.
 m1 [expr {$od1_x + 0.35}] 0.98 [expr {[cx 0] + 0.18}] 2.46
 m1 [expr {[cx 0] + 0.18}] 1.29 [expr {[cx 3] + 0.33}] 2.45
-m1 [expr {[cx 3] + 0.33}] 0.98 [expr {[l8x 99] + 0.21}] 2.80
+m1 [expr {[cx 3] + 0.33}] 0.98 [expr {[column_at $l8 99] + 0.21}] 2.80
 
 # Feed the output gate bars from their lines through holes in the plate
 set ou4_feeds {4 16 28 52 64 76 88}
 set od4_feeds {10 22 34 56 68}
 foreach j $ou4_feeds {
-    set x [l8x $j]
+    set x [column_at $l8 $j]
     box [grid [expr {$x - 0.35}]]um 1.51um [grid [expr {$x + 0.35}]]um 2.21um
     erase m1
     polycut $x 1.78
@@ -415,7 +412,7 @@ foreach j $ou4_feeds {
     m2 [expr {$x - 0.10}] 1.86 [expr {$x + 0.10}] [lindex $ou4_line 1]
 }
 foreach j $od4_feeds {
-    set x [l8x $j]
+    set x [column_at $l8 $j]
     box [grid [expr {$x - 0.35}]]um 1.15um [grid [expr {$x + 0.35}]]um 1.85um
     erase m1
     polycut $x 1.42
@@ -423,12 +420,12 @@ foreach j $od4_feeds {
     via $x 1.50 v
     m2 [expr {$x - 0.10}] [lindex $od4_line 0] [expr {$x + 0.10}] 1.50
 }
-line $ou4_line [expr {[lx 7] - 0.10}] [expr {[l8x [lindex $ou4_feeds end]] + 0.10}]
-line $od4_line [expr {[lx 5] - 0.10}] [expr {[l8x [lindex $od4_feeds end]] + 0.10}]
+line $ou4_line [expr {[lx 7] - 0.10}] [expr {[column_at $l8 [lindex $ou4_feeds end]] + 0.10}]
+line $od4_line [expr {[lx 5] - 0.10}] [expr {[column_at $l8 [lindex $od4_feeds end]] + 0.10}]
 
 # Label the pins, X on the strap
 port_box A 2 input signal {*}$a_box m1
-port_box X 1 output signal [l8x 41] 0.98 [l8x 45] 2.80 m1
+port_box X 1 output signal [column_at $l8 41] 0.98 [column_at $l8 45] 2.80 m1
 
 # Save with the pSD bands and a generator line
 save_generated $cell $output $width
