@@ -8,26 +8,28 @@ ihp-sg13g2 platform, with every result under `build/block`.
 
 ## Design
 
-Eight lanes run from launching flip-flops (sg13g2_dfrbpq_1) at the left edge of the core to
-capturing flip-flops at the right edge. A lane gets its iv_lsdrv_4 and iv_lsrcv_1 once both cells
-are drawn; until then its net joins the two flip-flops directly. A ninth path carries one bit from a
-launching flip-flop through iv_buf_24 across the core to a capturing flip-flop. The other cells join
-the block on side paths as they are drawn, and each cell not in `bus.v` yet stands in
-`signoff/pending`.
+Eight lanes start at launching flip-flops (sg13g2_dfrbpq_1) at the left edge of the core. Each
+flip-flop drives an iv_lsdrv_4, whose low-swing lane net crosses the core to an output port on the
+right edge. The lanes get their iv_lsrcv_1 and capturing flip-flops once the receiver is drawn, and
+until then no lane ends at a full-swing input. A ninth path carries one bit from a launching
+flip-flop through iv_buf_24 across the core to a capturing flip-flop. The other cells join the block
+on side paths as they are drawn, and each cell not in `bus.v` yet stands in `signoff/pending`.
 
 | port | direction | use |
 |---|---|---|
 | clk | input | clock of every flip-flop, 500 MHz in `block/constraint.sdc` |
 | rst_n | input | reset of every flip-flop, active low |
-| d[7:0], q[7:0] | input, output | the eight lanes |
+| d[7:0] | input | the bits that the eight lanes launch |
+| lane[7:0] | output | the eight low-swing lane nets, driven by iv_lsdrv_4 |
 | d_full, q_full | input, output | the full-swing path through iv_buf_24 |
 
 The die is 440 um by 140 um and the core 400 um by 100 um, 20 um inside the die for the power
-ring. `block/floorplan.tcl` places the launching flip-flops in the eight lowest rows at the left
-edge and the capturing flip-flops in the eight highest rows at the right edge, so each lane is the
-longest route that the core allows. The routed lanes are 436 um to 440 um long, mostly on Metal3
-with a vertical run on Metal2. The router chooses the layers, so the lanes are not held to Metal3
-and Metal4.
+ring. `block/floorplan.tcl` places each launching flip-flop and its iv_lsdrv_4 at the left edge of
+one of the eight lowest rows, and `block/pins.tcl` puts the lane ports at the top of the right
+edge, so each lane crosses the core diagonally. The routed lanes are 362 um to 394 um long, mostly
+on Metal3, with Metal2 and Metal4 for the vertical runs. They start at the X pin of iv_lsdrv_4,
+about 63 um into the cell. The router chooses the layers, so the lanes are not held to Metal3 and
+Metal4.
 
 The core was first 1000 um by 120 um. The kit's maximal DRC deck, which signoff's `routed` check runs
 flat on one thread, took about 20 minutes on that block, where the whole `signoff run` may take 22
@@ -46,6 +48,9 @@ shorter lanes change.
 | FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | the kit's decap cells break rule M1.b |
 | NUM_CORES, OR_SEED | 1, 1 | one core a tool and a fixed seed |
 
+Only the input ports are buffered (`BUFFER_PORTS_ARGS = -inputs`), because an output buffer
+would put a full-swing kit input on each lane net.
+
 `block/keep.tcl` holds the ivlane instances and the long nets (`lane[*]`, `full_line`) with
 dont_touch before the floorplan and again after the power grid. `block/release.tcl` lifts the hold
 on the instances while the grid is built, because global_connect skips a held instance (ODB-0383)
@@ -57,28 +62,42 @@ After the flow, `block/liberty_check.tcl` reads the routed netlist (`6_final.v`,
 logical instance) and fails the target if any instance has no cell in the kit's or ivlane's Liberty
 of any corner. `block/timing.tcl` then times the routed block at every corner with OpenSTA, reading
 the kit and ivlane libraries of the corner together with the block's extracted parasitics, and
-writes `build/block/timing.txt`. The timing is reported, not gated.
+writes `build/block/timing.txt`, with the routed length and layers of each lane and of the
+full-swing line. The timing is reported, not gated. OpenSTA times each iv_lsdrv_4 arc at the
+thresholds of the `ivlane_ls` library, which follow the measured levels of X at each corner.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 088b4c7 on 2026-12-19, held to two
-cores.
+The figures below come from `.ci/run` on a clean clone of commit 6c7480a on 2026-12-20, held to two
+cores. The lane lengths come from OpenROAD's `report_wire_length` on that run's `6_final.odb`, which
+`block/timing.tcl` now also reports.
 
 | figure | value |
 |---|---|
-| instances | 48 logical (18 flip-flops, iv_buf_24, 21 port buffers, 6 clock buffers, 2 inverters) and about 10,060 fill cells |
-| router violations | 3 after the first pass, 0 at the end |
-| flow time | 167 s for `make block` |
-| `routed` check | uses/iv_buf_24, DRC and LVS (692 devices) pass in 216 s; the item of iv_lsdrv_4 is open until it is drawn |
+| instances | 34 logical (10 flip-flops, 8 iv_lsdrv_4, iv_buf_24, 12 sg13g2_buf_1 (10 on the input ports, 2 added during placement), 3 sg13g2_buf_16 clock buffers) and about 9,440 fill cells |
+| router violations | 13 after the first pass, 0 at the end |
+| antenna violations | 0 |
+| flow time | 344 s for the block stage, of which pin access takes about 4 minutes |
+| lane length | 362 um to 394 um, the full-swing line 366 um |
+| `routed` check | uses/iv_buf_24, uses/iv_lsdrv_4, DRC and LVS (608 devices) pass |
 
-| corner | clock period | worst setup slack | worst hold slack | iv_buf_24 A to X on the full-swing path |
-|---|---:|---:|---:|---:|
-| typ_1p20V_25C | 2.0 ns | 1.134 ns | 0.267 ns | 0.091 ns |
-| slow_1p08V_125C | 2.0 ns | 0.877 ns | 0.269 ns | 0.141 ns |
-| fast_1p32V_m40C | 2.0 ns | 1.271 ns | 0.157 ns | 0.058 ns |
+| corner | clock period | worst setup slack | worst hold slack | iv_lsdrv_4 A to X on lane 0 | iv_buf_24 A to X |
+|---|---:|---:|---:|---:|---:|
+| typ_1p20V_25C | 2.0 ns | 0.853 ns | 0.299 ns | 0.250 ns | 0.092 ns |
+| slow_1p08V_125C | 2.0 ns | 0.473 ns | 0.283 ns | 0.397 ns | 0.144 ns |
+| fast_1p32V_m40C | 2.0 ns | 1.077 ns | 0.184 ns | 0.160 ns | 0.059 ns |
 
 ## What the flow needs from the cells
 
 The LEF of every cell is written without GatPoly, because GatPoly shapes in a pin made the router's
 pin access about four times slower in a probe block. The router found access to the pins of
-iv_buf_24 without a warning, and the flow reported no antenna violation.
+iv_buf_24 and iv_lsdrv_4 without a warning, and the flow reported no antenna violation.
+
+The X pin of iv_lsdrv_4 is the whole Metal1 plate that collects its output fingers, 93 um long and
+1.8 um tall with holes for the gate feeds. Pin access on it takes about two minutes in global
+routing and two more in detailed routing. A LEF written with only the labelled strap as the pin
+(`lef write -pinonly`) left the rest of the plate as an obstruction that touches the pin, and the
+router then found no access point on X at all (DRT-0073). The router may land a lane anywhere on
+the plate. At the block's lane load of about 0.09 pF that carries some tens of uA, well inside
+the plate's 1 mA per um, but a 5 pF load at 500 MHz (1.5 mA) landed far from the strap would load
+a 1.1 um neck of the plate past that limit.

@@ -61,8 +61,8 @@ Liberty file has one set, and `char/liberty.tcl` fails otherwise.
 | slow_1p08V_125C | 0.199 / 0.881 | 50, 50 | 31 to 69 |
 | fast_1p32V_m40C | 0.286 / 1.031 | 50, 50 | 33 to 67 |
 
-The levels in this table come from the characterisation of the extracted iv_lsdrv_4 in
-`make char` at the commit that adds its layout. The clamps reach their resting level on the small
+The levels in this table come from the arc decks of the extracted iv_lsdrv_4 in the run named
+under Run time and grid. The clamps reach their resting level on the small
 bias current of MU12 or MD12, so iv_lsdrv_4 follows each edge for 60 ns plus 250 ns per pF of
 load. Its slews stop at 0.33 ns, because a slower input edge keeps the boost on past the clamp
 level and X dips far below it (0.04 V at tt for a 7.6 ns input ramp into 0.4 pF), and takes about
@@ -78,28 +78,22 @@ and `signoff run` holds the two equal through its `rebuilt` entries.
 
 ## Run time and grid
 
-The grid starts at 5 slews by 5 loads. The table below gives the time of one arc of iv_buf_24, the
-largest cell drawn so far (60 transistors, 244 resistors and 33 capacitors after rc extraction),
-with 25 points.
+The grid is 5 slews by 5 loads for every cell. The table gives the time of one arc, 25 points and
+50 transients, from `.ci/run` on a clean clone of commit 6c7480a on 2026-12-20, held to two cores
+with `taskset -c 0,1`, where `make -j2 test` ran the jobs two at a time. The whole char stage took
+467 s.
 
-| corner | one arc, 25 points | per point |
+| corner | iv_buf_24 | iv_lsdrv_4 |
 |---|---|---|
-| typ_1p20V_25C | 51.2 s | 2.0 s |
-| slow_1p08V_125C | 56.0 s | 2.2 s |
-| fast_1p32V_m40C | 50.4 s | 2.0 s |
+| typ_1p20V_25C | 14.6 s | 247.2 s |
+| slow_1p08V_125C | 14.5 s | 305.8 s |
+| fast_1p32V_m40C | 23.9 s | 190.4 s |
 
-These times come from `.ci/run` on a clean clone of commit e0356a5 on 2026-12-19, held to two
-cores with `taskset -c 0,1`, where `make -j2 test` ran the three corners two at a time. The whole
-char stage took 104 s. The transient step is a fifth of the input ramp, held between 5 ps and
-10 ps. A run at 1 ps moved the delays by less than 0.5 ps.
-
-The rc extraction doubled the time of an arc. With the capacitance-only netlist the same arc took
-27 s, and its delays were 1.7% to 2.5% shorter at the typical corner (for example 48.1 ps against
-47.0 ps at the smallest slew and load).
-
-The full set is expected to hold about 14 arcs (two each for iv_bufsl_8, iv_bufsl_4 and iv_bsdrv_4,
-three for iv_lsdrva_4 and one for each other cell), or 42 arc jobs at three corners. At the time of
-an iv_buf_24 arc that is about 37 minutes of ngspice time, or about 19 minutes on 2 cores, which is
-more than the 15 minutes that the characterisation stage may take. Smaller cells run faster than
-iv_buf_24, so the grid stays at 5 by 5 until the next cells are timed. If the stage still outgrows
-its budget, the settling time and the grid are shortened first, and the corners are kept.
+iv_buf_24 takes less time than with one transient a point (51 s at typ), because the Gear steps
+grow through the settled part of each edge. iv_lsdrv_4 is slow because its extracted netlist is
+large (the fingers of MU10 and MD10 are separate devices, with about 1,200 resistors of wiring)
+and because each edge is followed for up to 1.6 us. The transient step is a fifth of the input
+ramp, held between 5 ps and 10 ps through the edge. The characterisation stage may take 15 minutes
+on 2 cores. Cells of the size of iv_lsdrv_4 cost about 4 minutes of that each, so the settling
+time and the grid of such cells are shortened first if the stage outgrows its budget, and the
+corners are kept.
