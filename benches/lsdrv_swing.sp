@@ -17,7 +17,10 @@ xdut5 x5 a5 vdd vss iv_lsdrv_4
 cx5 x5 0 5p
 
 .control
-tran 5p 24n
+* Let the step grow to 20 ps, because the extracted cell makes every step costly. Each
+* level reads within 3.5 mV, and the swing within 1 mV, of a run held to 5 ps steps
+* (extracted cell, tt, 1.2 V), in 40% of its time.
+tran 5p 24n 0 20p
 
 * sample the last two cycles as the source starts each edge
 * Two cycles are read because a copy that cannot follow the input toggles X once
