@@ -107,7 +107,7 @@ proc line {span x0 x1} {
 
 # Find a column of the logic
 proc lx {k} {
-    return [expr {0.40 + $k * 0.51}]
+    return [column_at 0.40 $k]
 }
 
 load $cell -silent
@@ -329,8 +329,8 @@ via [column_at $l7 9] 0.595 v
 # Feedback inverter XIF1, its gates contacted under the X plate
 set c0 [expr {[column_at $l7 25] + $pitch}]
 proc cx {k} {
-    global c0 pitch
-    return [expr {$c0 + $k * $pitch}]
+    global c0
+    return [column_at $c0 $k]
 }
 paint_box pdiff [expr {[cx 0] - 0.15}] $p_bottom [cx 4] $p_top
 paint_box ndiff [expr {[cx 0] - 0.15}] $n_bottom [expr {[cx 3] + 0.15}] $n_tall
