@@ -532,6 +532,7 @@ proc document_text {sizes corner_figures configured made seconds} {
     set typical [dict get $corner_figures tt]
     append text "\n## Layout against schematic\n\n"
     set sentences {}
+    set ratios {}
     foreach load {1 5} {
         set drawn [dict get $typical [list iv_lsdrv_4 1.2 $load]]
         set drafted [dict get $typical [list iv_lsdrv_4_schematic 1.2 $load]]
@@ -542,15 +543,21 @@ proc document_text {sizes corner_figures configured made seconds} {
                 lappend parts "no $name delay to compare"
                 continue
             }
+            set ratio [measure::ratio "$name delay" [dict get $drawn $name] [dict get $drafted $name]]
+            lappend ratios $ratio
             lappend parts [format "%s %.1f ps against %.1f ps (%.2f)" $name [dict get $drawn $name] \
-                [dict get $drafted $name] [measure::ratio "$name delay" [dict get $drawn $name] \
-                [dict get $drafted $name]]]
+                [dict get $drafted $name] $ratio]
         }
         lappend sentences [format "At %s pF the extracted cell gives %s, and swings %s V against\
             %s V." $load [join $parts ", "] [figure_text [dict get $drawn swing] %.3f] \
             [figure_text [dict get $drafted swing] %.3f]]
     }
-    append text [report::paragraph "At tt, 1.2 V the wiring of the layout slows iv_lsdrv_4 as\
+    # Say "slows" only where every delay of the extracted cell is longer
+    set verb changes
+    if {[llength $ratios] > 0 && [measure::least $ratios] > 1.0} {
+        set verb slows
+    }
+    append text [report::paragraph "At tt, 1.2 V the wiring of the layout $verb iv_lsdrv_4 as\
         follows, with the ratio of extracted to schematic delay in parentheses. [join $sentences { }]"]
 
     # Compare the energy per bit at the typical corner

@@ -374,6 +374,23 @@ test document-layout {the extracted cell is compared with its schematic at tt an
     regexp {At 1 pF the extracted cell gives rise 230.0 ps against 230.0 ps \(1.00\), fall 170.0 ps against 170.0 ps \(1.00\), and swings 0.560 V against 0.560 V\.} $flat
 } -result 1
 
+test document-layout-verb {equal delays are said to change, not to slow} -body {
+    list [regexp {the wiring of the layout changes iv_lsdrv_4} $flat] \
+        [regexp {the wiring of the layout slows} $flat]
+} -result {1 0}
+
+test document-layout-slower {longer delays of the extracted cell at both loads are said to slow it} -body {
+    set slower $corner_figures
+    foreach load {1 5} {
+        foreach name {rise fall} {
+            set key [list iv_lsdrv_4 1.2 $load]
+            dict set slower tt $key $name [expr {[dict get $slower tt $key $name] * 1.1}]
+        }
+    }
+    set other [document_text $sizes $slower {0.35 {vdd - 0.35}} "at commit 65607fc on a day" 123.4]
+    regexp {the wiring of the layout slows iv_lsdrv_4} [regsub -all {\s+} $other " "]
+} -result 1
+
 test document-sizes {the sizes are read from the schematic} -body {
     regexp {MU10 has 120 um of PMOS in 99 fingers and MD10 60 um of NMOS in 75 fingers} $flat
 } -result 1
