@@ -58,8 +58,12 @@ finding today, or the later step that will, by its subject.
      - high
      - S5 bounds each junction's forward bias at 0.3 V and runs at 1.32 V and both temperature
        extremes. A PMOS lifted above VDD goes into its own NWell.
-     - The iv_lsrcv_1 and iv_bsdrv_4 steps. Until then ``todo:spec_stress`` stands in
-       ``signoff/pending``.
+     - For iv_lsrcv_1, the rows ``stress_lsrcv_*_junction`` (``benches/lsrcv_stress.sp`` with
+       ``benches/stress.tcl``), one per device on node 1, node 2 or Vddl, at 1.32 V, -40 C and
+       125 C at every corner. The schematic meets them (figures in ``doc/study/iv_lsrcv_1.md``),
+       and they bind on the extracted netlist from the layout step. Revision 3 replaced the own
+       NWell by this bound (C3). iv_bsdrv_4 adds its rows with its cell, and
+       ``todo:spec_stress`` stands in ``signoff/pending`` until then.
    * - R7
      - At 0.8 V and 1.0 V the hold windows of S1 and S2 overlapped, so a driver stuck between
        them passed.
@@ -108,8 +112,11 @@ finding today, or the later step that will, by its subject.
        in a 3.78 um row.
      - medium
      - The junction rows of S5 decide whether the island is needed. If it is, the cell grows.
-     - The iv_lsrcv_1 step. ``tech/check_template.py`` already fails any NWell island or
-       ThickGateOx region that reaches a side edge (``tests/test_template.py``).
+     - No island. MU0 and MU1 sit in the row's NWell at VDD (``cells/iv_lsrcv_1/iv_lsrcv_1.cdl``),
+       and the junction rows ``stress_lsrcv_mu0_junction`` and ``stress_lsrcv_mu1_junction``
+       hold their diffusions within VDD + 0.3 V, met on the schematic. ``tech/check_template.py``
+       fails any NWell island or ThickGateOx region that reaches a side edge
+       (``tests/test_template.py``).
 
 Second review
 -------------
@@ -148,7 +155,8 @@ or ``signoff/pending`` until its cell closes it.
      - high
      - iv_lsrcv_1 must have a static path that holds X in both states. Rows ``lsrcv_hold_low``
        and ``lsrcv_hold_high`` hold A at each low-swing level for 100 us before one edge.
-     - The two rows, pending until the iv_lsrcv_1 step.
+     - Rows ``lsrcv_hold_low`` and ``lsrcv_hold_high`` (``benches/lsrcv_hold.sp``, through 1 mm
+       and with no wire), met by the schematic at every corner and pending for the layout.
    * - C3
      - Two iv_lsrcv_1 stacked in rows that share a VSS rail leave an NWell island 0.69 um of
        height between NW.b1 (1.8 um) to the row above (its NWell starts at 3.39 um) and to the
@@ -186,16 +194,21 @@ Revision 3 answers the three cases of the second review as follows. The rows it 
    * - C2
      - iv_lsrcv_1 gets a weak static path that holds X in either state while A is constant.
        Row S12 holds A at each low-swing level for 100 us at every corner before the next edge.
-     - The iv_lsrcv_1 circuit step (S12 on the schematic) and its layout step.
+     - The keeper MU8 of ``cells/iv_lsrcv_1/iv_lsrcv_1.cdl`` holds node 2 at VDD while A holds
+       a 1, and M5 holds node 2 at the line's level while A holds a 0. Rows ``lsrcv_hold_low``
+       and ``lsrcv_hold_high`` are met on the schematic at every corner and bind on the extracted
+       netlist from the layout step. A design probe without MU8 still met S12, because MD3
+       outweighs MU4 once node 2 has fallen to the line's level, so MU8 only removes that
+       through-current (``doc/study/iv_lsrcv_1.md``).
    * - C3
      - No cell of this release has an NWell island. Every PMOS sits in the row's NWell, and a
        boosted node may touch a PMOS diffusion only while it stays within VDD + 0.3 V at every
        stress point. A circuit that cannot meet that bound keeps its stress rows pending with
        the measured figures, and a two-row cell would get its own design review before it is
        drawn. The same bound replaces the own NWell of R6 and the wider cell of R13.
-     - The junction rows of S5 (``todo:spec_stress``) in the iv_lsrcv_1 and iv_bsdrv_4 steps, and
-       ``tech/check_template.py``, which fails any NWell island or ThickGateOx region that reaches
-       a side edge.
+     - The junction rows of S5: ``stress_lsrcv_*_junction`` for iv_lsrcv_1, met on the schematic,
+       and those of iv_bsdrv_4 with its cell (``todo:spec_stress``). ``tech/check_template.py``
+       fails any NWell island or ThickGateOx region that reaches a side edge.
 
 Review of revision 3
 --------------------
@@ -223,8 +236,11 @@ capacitor. Its three cases are below, with the fix now in the plan.
        boosted PMOS diffusion must stay within VDD + 0.3 V at every stress point. Cb is fed from
        an internal full-swing node, whose step follows VDD, and the schematic must show the window
        open before the layout is drawn.
-     - The iv_lsrcv_1 circuit step (window on the schematic at every corner, S5 junction rows) and
-       its layout step (S5 on the extracted netlist).
+     - Cb of iv_lsrcv_1 is fed from nb, an inner full-swing copy of A, and M5 clips node 2 at
+       VDD - Vtn before the boost, so the boosted level no longer follows the line's step.
+       ``doc/study/iv_lsrcv_1.md`` gives node 2 at tt and ss and the highest PMOS diffusion at
+       every stress point from the schematic, and the junction rows of MU0, MU1 and MU8 bind the
+       upper edge. The layout step repeats both on the extracted netlist.
    * - R15
      - signoff's ``at`` sets only temperature, vdd and load, so the stress rows saw only the tt
        and ss models. At ff, 125 C and 1.32 V the clamped line steps 0.944 V, which closes the
@@ -236,7 +252,9 @@ capacitor. Its three cases are below, with the fix now in the plan.
        by iv_lsdrv_4 through the S4 wire model.
      - The lock's third corner, characterised for iv_buf_24 since revision 3
        (``lib/ivlane_fast_1p32V_m40C.lib``, held by signoff's liberty, arcs and rebuilt checks).
-       The stress benches come with the iv_lsrcv_1 and iv_bsdrv_4 circuit steps.
+       The rows ``stress_lsrcv_*`` run at every corner with ``at = {vdd = 1.32, temp = [-40,
+       125]}``, and ``benches/lsrcv_stress.sp`` drives iv_lsrcv_1 from iv_lsdrv_4 through the
+       1 mm wire model of S4 and with no wire. iv_bsdrv_4 gets its stress bench with its cell.
    * - R16
      - The plan's swap of the boosted PMOS devices of iv_bsdrv_4 (M5, M13, M25, M26) for NMOS
        left the gate of M1 at 0.18 to 0.21 V, because an NMOS with its gate at VDD drains the
@@ -276,8 +294,9 @@ this change, given only the requirements and the plan, found the three cases bel
      - medium
      - S4 gets a second wire model taken from the routed lane, the lane study gets the routed
        length, and the Liberty of iv_lsdrv_4 gets a load index at or below 0.05 pF.
-     - ``todo:lane_load_rows`` in ``signoff/pending``, for the iv_lsdrv_4 layout and iv_lsrcv_1
-       steps and the lane study.
+     - ``benches/lsrcv_restore.sp`` runs a lane of 440 um, the longest routed lane (R19), beside
+       the 1 mm one, and the Liberty of iv_lsdrv_4 starts at 0.02 pF. ``todo:lane_load_rows``
+       in ``signoff/pending`` keeps the routed length for the lane study.
    * - R18
      - A lighter lane gives the receiver a larger step. In the stand-in at ff, 125 C and
        1.32 V the step was 0.900 V through 1 mm, 1.002 V through 390 um and 1.061 V with no wire,
@@ -285,7 +304,9 @@ this change, given only the requirements and the plan, found the three cases bel
      - medium
      - S5 and S12 also run with iv_lsdrv_4 loaded only by the receiver pin, which bounds every
        lane length.
-     - ``todo:stress_bare_lane`` in ``signoff/pending``, for the iv_lsrcv_1 circuit step.
+     - ``benches/lsrcv_stress.sp`` and ``benches/lsrcv_hold.sp`` each run a bare lane beside the
+       1 mm one, and every figure is the worse of the two. On the schematic the bare lane gave
+       the lower boosted peaks, because M5 clips node 2 at VDD - Vtn whatever the line's step.
    * - R19
      - With drivers and receivers in the same rows the lane was 390 um, while a driver in the
        lowest row and a receiver in the highest gave about 485 um, so the lanes were not the
