@@ -153,6 +153,14 @@ proc report::write {path text} {
     file rename -force $path.tmp $path
 }
 
+# Format a figure, or pass on the reason it is missing
+proc report::figure_text {value style} {
+    if {[string is double -strict $value]} {
+        return [format $style $value]
+    }
+    return $value
+}
+
 # Read a macro's width and height in um from a LEF file
 proc report::lef_size {path macro} {
     if {![file exists $path]} {

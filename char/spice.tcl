@@ -264,3 +264,32 @@ proc spice::checked_netlist {netlist cell order} {
     }
     return $netlist
 }
+
+# Write a CDL cell for ngspice, each transistor an instance of the kit's subcircuit, under
+# its own name so that an extracted cell of the same name can sit beside it
+proc spice::schematic_netlist {cdl cell path {name ""}} {
+    if {$name eq ""} {
+        set name $cell
+    }
+    set cards [spice::subcircuit $cdl $cell]
+    set header [lindex $cards 0]
+    if {![regsub -nocase {^(\.subckt\s+)\S+} $header "\\1$name" header]} {
+        error "$cdl: no .subckt card for $cell"
+    }
+    set lines [list "* $cell schematic, from $cdl" $header]
+    foreach card [lrange $cards 1 end] {
+        if {[string match -nocase m* $card]} {
+            set card X$card
+        }
+        lappend lines $card
+    }
+    lappend lines ".ends $name"
+
+    # Write through a temporary file, so a failed write leaves no partial netlist
+    file mkdir [file dirname $path]
+    set file [open $path.tmp w]
+    puts $file [join $lines \n]
+    close $file
+    file rename -force $path.tmp $path
+    return $path
+}

@@ -264,29 +264,6 @@ proc corner_figures {log} {
     return $figures
 }
 
-# Write the schematic for ngspice, each CDL transistor an instance of the kit's subcircuit, under
-# its own name so that the extracted cell can sit beside it
-proc schematic_netlist {cdl cell path {name ""}} {
-    if {$name eq ""} {
-        set name $cell
-    }
-    set cards [spice::subcircuit $cdl $cell]
-    set header [lindex $cards 0]
-    if {![regsub -nocase {^(\.subckt\s+)\S+} $header "\\1$name" header]} {
-        error "$cdl: no .subckt card for $cell"
-    }
-    set lines [list "* $cell schematic, from $cdl" $header]
-    foreach card [lrange $cards 1 end] {
-        if {[string match -nocase m* $card]} {
-            set card X$card
-        }
-        lappend lines $card
-    }
-    lappend lines ".ends $name"
-    report::write $path "[join $lines \n]\n"
-    return $path
-}
-
 # Read the width, length and fingers of each transistor of a schematic, in um
 proc device_sizes {netlist cell} {
     set sizes {}
@@ -359,14 +336,6 @@ proc levels_proposal {corner_figures supplies} {
     return $proposal
 }
 
-# Format a figure, or pass on the reason it is missing
-proc figure_text {value style} {
-    if {[string is double -strict $value]} {
-        return [format $style $value]
-    }
-    return $value
-}
-
 # Write the table of one corner, a row for each supply, load and cell
 proc corner_table {figures} {
     global cells
@@ -380,7 +349,7 @@ proc corner_table {figures} {
             set row [list $vdd $load $cell]
             foreach {name style} {low %.3f high %.3f swing %.3f rise %.1f fall %.1f energy %.3f
                     share %.3f internal %.3f} {
-                lappend row [figure_text [dict get $point $name] $style]
+                lappend row [report::figure_text [dict get $point $name] $style]
             }
             lappend rows $row
         }
@@ -549,8 +518,8 @@ proc document_text {sizes corner_figures configured made seconds} {
                 [dict get $drafted $name] $ratio]
         }
         lappend sentences [format "At %s pF the extracted cell gives %s, and swings %s V against\
-            %s V." $load [join $parts ", "] [figure_text [dict get $drawn swing] %.3f] \
-            [figure_text [dict get $drafted swing] %.3f]]
+            %s V." $load [join $parts ", "] [report::figure_text [dict get $drawn swing] %.3f] \
+            [report::figure_text [dict get $drafted swing] %.3f]]
     }
     # Say "slows" only where every delay of the extracted cell is longer
     set verb changes
@@ -679,7 +648,7 @@ proc study {} {
     }
     file mkdir $folder
     set netlists [list \
-        [schematic_netlist $cdl iv_lsdrv_4 $folder/$schematic_name.spice $schematic_name] \
+        [spice::schematic_netlist $cdl iv_lsdrv_4 $folder/$schematic_name.spice $schematic_name] \
         [spice::checked_netlist $extracted iv_lsdrv_4 {X A VDD VSS}] \
         {*}[kit_netlists $root/build/extracted]]
 

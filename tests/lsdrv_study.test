@@ -71,7 +71,7 @@ proc log_text {{drop {}} {changes {}}} {
 # Schematic for ngspice
 
 test schematic-instances {each CDL transistor becomes an instance and other cards stay} -body {
-    set path [schematic_netlist $cases/small.cdl small_cdl $runs/small.spice]
+    set path [spice::schematic_netlist $cases/small.cdl small_cdl $runs/small.spice]
     set file [open $path r]
     set lines [lrange [split [read $file] \n] 1 end]
     close $file
@@ -79,7 +79,7 @@ test schematic-instances {each CDL transistor becomes an instance and other card
 } -result {{.SUBCKT small_cdl X A VDD VSS} {XMP0 X A VDD VDD sg13_lv_pmos m=1 w=2.00u l=130.00n  ng=2} {XMN0 X A VSS VSS sg13_lv_nmos m=1 w=0.15u l=10.00u ng=1} {R0 X VSS 1Meg} {.ends small_cdl} {}}
 
 test schematic-renamed {the schematic can be written under another name} -body {
-    set path [schematic_netlist $cases/small.cdl small_cdl $runs/renamed.spice small_schematic]
+    set path [spice::schematic_netlist $cases/small.cdl small_cdl $runs/renamed.spice small_schematic]
     set file [open $path r]
     set lines [split [read $file] \n]
     close $file
@@ -87,7 +87,7 @@ test schematic-renamed {the schematic can be written under another name} -body {
 } -result {{.SUBCKT small_schematic X A VDD VSS} {.ends small_schematic}}
 
 test schematic-missing {a CDL without the cell fails} -body {
-    schematic_netlist $cases/small.cdl iv_lsdrv_4 $runs/missing.spice
+    spice::schematic_netlist $cases/small.cdl iv_lsdrv_4 $runs/missing.spice
 } -returnCodes error -result "spice: $cases/small.cdl has no subcircuit iv_lsdrv_4"
 
 test sizes-read {widths and lengths in um and the fingers of each transistor} -body {
