@@ -238,9 +238,10 @@ capacitor. Its three cases are below, with the fix now in the plan.
        open before the layout is drawn.
      - Cb of iv_lsrcv_1 is fed from nb, an inner full-swing copy of A, and M5 clips node 2 at
        VDD - Vtn before the boost, so the boosted level no longer follows the line's step.
-       ``doc/study/iv_lsrcv_1.md`` gives node 2 at tt and ss and the highest PMOS diffusion at
-       every stress point from the schematic, and the junction rows of MU0, MU1 and MU8 bind the
-       upper edge. The layout step repeats both on the extracted netlist.
+       Row ``lsrcv_boost`` (``benches/lsrcv_boost.sp``, through 1 mm and with no wire) binds the
+       lower edge at tt and ss, and the junction rows of MU0, MU1 and MU8 bind the upper edge at
+       every stress point. Both are met on the schematic, ``doc/study/iv_lsrcv_1.md`` gives the
+       figures, and the layout step repeats both on the extracted netlist.
    * - R15
      - signoff's ``at`` sets only temperature, vdd and load, so the stress rows saw only the tt
        and ss models. At ff, 125 C and 1.32 V the clamped line steps 0.944 V, which closes the

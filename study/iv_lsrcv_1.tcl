@@ -52,7 +52,7 @@ set line_driver iv_lsdrv_4
 
 # Name the sign-off benches and their rows
 set stress_bench lsrcv_stress
-set spec_benches {lsrcv_restore lsrcv_hold}
+set spec_benches {lsrcv_restore lsrcv_hold lsrcv_boost}
 
 # List the lanes, one for each cell and load
 proc lanes {} {
@@ -592,6 +592,11 @@ proc row_points {row corners} {
     }
     set points {}
     foreach corner $corners {
+
+        # Leave out the corners that the row names no run at
+        if {[dict exists $row corners] && [dict get $corner name] ni [dict get $row corners]} {
+            continue
+        }
         foreach combination $combinations {
             lappend points [string trim "[dict get $corner name] [join $combination]"]
         }
@@ -887,7 +892,12 @@ proc spec_table {figures corners} {
         set bound [expr {[dict get $figure side] eq "max" ? "at most" : "at least"}]
         set row [list [dict get $figure name] "$bound [dict get $figure limit]"]
         foreach corner $corners {
-            lappend row [format %.4f [dict get $figure found [dict get $corner name]]]
+            set name [dict get $corner name]
+            if {[dict exists $figure found $name]} {
+                lappend row [format %.4f [dict get $figure found $name]]
+            } else {
+                lappend row "not run"
+            }
         }
         lappend row [dict get $figure status]
         lappend rows $row
@@ -1215,11 +1225,15 @@ proc document_text {devices corner_figures held stress spec corners made seconds
         with iv_lsdrv_4 driving iv_lsrcv_1 through 1 mm and through 440 um of the same wire,\
         each into 50 fF. The S12 rows hold them after A has been held at each level for\
         100 us, through 1 mm and with no wire. Both give the worst level of X as a share of\
-        VDD, and each corner runs at its own supply and temperature."]
+        VDD, and each corner runs at its own supply and temperature. The row lsrcv_boost gives\
+        VDD minus node 2 at the end of the high half-cycle, through 1 mm and with no wire at\
+        50 fF, and binds at tt and ss only, the lower edge of the boost window below."]
     append text \n[spec_table $spec $corners]\n
-    append text [report::paragraph "These figures were made by `signoff sim\
-        signoff/ivlane.toml [lindex $spec_benches 0] --schematic -j 1` and `signoff sim\
-        signoff/ivlane.toml [lindex $spec_benches 1] --schematic -j 1`, which the study ran $made."]
+    set commands [lmap bench $spec_benches {
+        string cat "`signoff sim signoff/ivlane.toml $bench --schematic -j 1`"
+    }]
+    append text [report::paragraph "These figures were made by [sentence_list $commands], which\
+        the study ran $made."]
 
     append text "\n## Held input\n\n"
     append text [report::paragraph "An idle lane holds A at one of the line's far-end levels,\

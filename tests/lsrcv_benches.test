@@ -700,4 +700,32 @@ foreach lane {1 2} {
     } -returnCodes error -match regexp -result $voided
 }
 
+
+# Node 2 at the end of the high half-cycle
+
+puts "boost window"
+
+test boost-level {node 2 held at 1.15 V reads a gap of 0.05 V below VDD} -body {
+    differing [figures [bench_log lsrcv_boost boost] node2_gap] [list node2_gap [expr {$vdd - 1.15}]] 1e-6
+} -result {}
+
+# The lower node 2 of either lane sets the gap, in both orders
+foreach lane {1 2} wire {w13 w2} {
+    test boost-sag-lane$lane "node 2 of lane $lane at 1.09 V sets a gap of 0.11 V, just past 0.1 V" -body {
+        set edits [list "xdut$lane x$lane $wire vdd vss iv_lsrcv_1" "xdut$lane x$lane $wire vdd vss iv_lsrcv_1_sag"]
+        differing [figures [bench_log lsrcv_boost boost $edits] node2_gap] [list node2_gap [expr {$vdd - 1.09}]] 1e-6
+    } -result {}
+}
+
+test boost-over {node 2 above VDD in both lanes gives a negative gap} -body {
+    set edits {{xdut1 x1 w13 vdd vss iv_lsrcv_1} {xdut1 x1 w13 vdd vss iv_lsrcv_1_over}
+        {xdut2 x2 w2 vdd vss iv_lsrcv_1} {xdut2 x2 w2 vdd vss iv_lsrcv_1_over}}
+    differing [figures [bench_log lsrcv_boost boost $edits] node2_gap] [list node2_gap [expr {$vdd - 1.25}]] 1e-6
+} -result {}
+
+# A line that never falls leaves no crossing to sample before, which must void the run
+test boost-stuck-line {a lane whose line is tied to VDD fails the bench} -body {
+    figures [bench_log lsrcv_boost boost {{xdrv2 w2 a2 vdd vss iv_lsdrv_4} {rtie w2 vdd 1}}] node2_gap
+} -returnCodes error -match regexp -result {^benches: (ngspice failed on lsrcv_boost|no figure node2_gap|figure node2_gap reads)}
+
 cleanupTests
