@@ -189,7 +189,7 @@ end of the line then stalls near 0.55 V for about 0.3 ns while node 2 falls from
 it lies |Vtp| below VDD, where MU4 turns on and out can rise. The line's driver must sink that
 charge on every falling edge.
 
-These figures were made by `tclsh study/iv_lsrcv_1.tcl` at commit 37baab7 on Sun Dec 20 08:33:27 UTC
+These figures were made by `tclsh study/iv_lsrcv_1.tcl` at commit ed2c310 on Sun Dec 20 09:04:37 UTC
 2026.
 
 ## Restoring and holding
@@ -197,7 +197,9 @@ These figures were made by `tclsh study/iv_lsrcv_1.tcl` at commit 37baab7 on Sun
 The S4 rows hold the levels of X in steady 500 MHz operation, with iv_lsdrv_4 driving iv_lsrcv_1
 through 1 mm and through 440 um of the same wire, each into 50 fF. The S12 rows hold them after A
 has been held at each level for 100 us, through 1 mm and with no wire. Both give the worst level of
-X as a share of VDD, and each corner runs at its own supply and temperature.
+X as a share of VDD, and each corner runs at its own supply and temperature. The row lsrcv_boost
+gives VDD minus node 2 at the end of the high half-cycle, through 1 mm and with no wire at 50 fF,
+and binds at tt and ss only, the lower edge of the boost window below.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---:|---:|---:|---|
@@ -205,10 +207,12 @@ X as a share of VDD, and each corner runs at its own supply and temperature.
 | lsrcv_restore_high | at least 0.9 | 1.0058 | 1.0050 | 1.0052 | met |
 | lsrcv_hold_low | at most 0.1 | 0.0000 | 0.0000 | 0.0000 | met |
 | lsrcv_hold_high | at least 0.9 | 1.0000 | 0.9996 | 1.0000 | met |
+| lsrcv_boost | at most 0.1 | 0.0625 | 0.0810 | not run | met |
 
-These figures were made by `signoff sim signoff/ivlane.toml lsrcv_restore --schematic -j 1` and
-`signoff sim signoff/ivlane.toml lsrcv_hold --schematic -j 1`, which the study ran at commit 37baab7
-on Sun Dec 20 08:33:27 UTC 2026.
+These figures were made by `signoff sim signoff/ivlane.toml lsrcv_restore --schematic -j 1`,
+`signoff sim signoff/ivlane.toml lsrcv_hold --schematic -j 1` and `signoff sim signoff/ivlane.toml
+lsrcv_boost --schematic -j 1`, which the study ran at commit ed2c310 on Sun Dec 20 09:04:37 UTC
+2026.
 
 ## Held input
 
@@ -245,7 +249,7 @@ either level leaves one transistor of its input inverter in weak inversion again
 is fully on. On a lane held low iv_lsrcv_1 draws 4.30 times the current of sg13g2_buf_1 at tt, and
 on a lane held high 0.17 times.
 
-These figures were made by `tclsh study/iv_lsrcv_1.tcl` at commit 37baab7 on Sun Dec 20 08:33:27 UTC
+These figures were made by `tclsh study/iv_lsrcv_1.tcl` at commit ed2c310 on Sun Dec 20 09:04:37 UTC
 2026.
 
 ## Boost window
@@ -262,7 +266,7 @@ node 2 lies above VDD.
 | tt | 1.2 | 1.2710 | 1.2710 | -0.0710 | 0.1 | met |
 | ss | 1.08 | 1.0797 | 1.0797 | 0.0003 | 0.1 | met |
 
-These samples were made by `tclsh study/iv_lsrcv_1.tcl` at commit 37baab7 on Sun Dec 20 08:33:27 UTC
+These samples were made by `tclsh study/iv_lsrcv_1.tcl` at commit ed2c310 on Sun Dec 20 09:04:37 UTC
 2026.
 
 The upper edge is the highest PMOS diffusion on a boosted net over VDD at each stress point, the
@@ -278,7 +282,7 @@ greatest junction forward bias of MU0, MU1 and MU8 there. It must stay at most 0
 | ff, 125 C, 1.32 V | 0.1444 | MU0 | 0.3 | met |
 
 These figures were made by `signoff sim signoff/ivlane.toml lsrcv_stress --schematic -j 1`, which
-the study ran at commit 37baab7 on Sun Dec 20 08:33:27 UTC 2026.
+the study ran at commit ed2c310 on Sun Dec 20 09:04:37 UTC 2026.
 
 ## Device stress
 
@@ -300,7 +304,7 @@ stay reverse biased. Each is given at its worst point.
 | MU8 | 1.5163 | ss, -40 C, 1.32 V | 1.65 | 0.1768 | ff, -40 C, 1.32 V | 0.3 | met |
 
 These figures were made by `signoff sim signoff/ivlane.toml lsrcv_stress --schematic -j 1`, which
-the study ran at commit 37baab7 on Sun Dec 20 08:33:27 UTC 2026.
+the study ran at commit ed2c310 on Sun Dec 20 09:04:37 UTC 2026.
 
 ## Limits
 
@@ -315,8 +319,8 @@ same probe restored the line at 50 MHz. Use the cell at 0.8 V only at the lower 
 
 ## Run
 
-The study was run by `tclsh study/iv_lsrcv_1.tcl` at commit 37baab7 on Sun Dec 20 08:33:27 UTC 2026
-and took 396 s on one core, sign-off runs included. It extracts sg13g2_buf_1 and sg13g2_inv_4 with
+The study was run by `tclsh study/iv_lsrcv_1.tcl` at commit ed2c310 on Sun Dec 20 09:04:37 UTC 2026
+and took 382 s on one core, sign-off runs included. It extracts sg13g2_buf_1 and sg13g2_inv_4 with
 `signoff extract signoff/kit.toml sg13g2_buf_1 sg13g2_inv_4` and iv_lsdrv_4 with `signoff extract
 signoff/ivlane.toml iv_lsdrv_4` where their netlists are missing from build/extracted. The decks,
 logs and schematic netlists are left in build/study/iv_lsrcv_1, and the sign-off runs in
