@@ -34,51 +34,6 @@ set md01_line {2.74 2.94}
 set of1_low {1.63 1.83}
 set of1_high {2.33 2.53}
 
-# Paint one layer
-proc m1 {x0 y0 x1 y1} {paint_box m1 $x0 $y0 $x1 $y1}
-proc m2 {x0 y0 x1 y1} {paint_box m2 $x0 $y0 $x1 $y1}
-proc poly {x0 y0 x1 y1} {paint_box poly $x0 $y0 $x1 $y1}
-
-# Place a 0.16 um contact with its lower edge at y
-proc cut {type x y} {
-    paint_box $type [expr {$x - 0.08}] $y [expr {$x + 0.08}] [expr {$y + 0.16}]
-}
-
-# Place a Via1 centred on x y, its pads running along x (h) or y (v)
-#
-# Magic cuts a 0.19 um Via1 only inside a via area with a 0.005 um border, so
-# the area is drawn 0.20 um square.
-proc via {x y {run h}} {
-    if {$run eq "h"} {
-        lassign {0.145 0.105 0.145 0.10} m1x m1y m2x m2y
-    } else {
-        lassign {0.105 0.145 0.10 0.145} m1x m1y m2x m2y
-    }
-    m1 [expr {$x - $m1x}] [expr {$y - $m1y}] [expr {$x + $m1x}] [expr {$y + $m1y}]
-    m2 [expr {$x - $m2x}] [expr {$y - $m2y}] [expr {$x + $m2x}] [expr {$y + $m2y}]
-    paint_box via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
-}
-
-# Place a poly contact with its cut's lower edge at y
-proc polycut {x y} {
-    poly [expr {$x - 0.15}] [expr {$y - 0.07}] [expr {$x + 0.15}] [expr {$y + 0.23}]
-    m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.16}]
-    cut pc $x $y
-}
-
-# Draw a source or drain column: contacts at the lower edges given, metal from y0 to y1
-proc column {type x cuts y0 y1 {half 0.08}} {
-    m1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-    foreach y $cuts {
-        cut $type $x $y
-    }
-}
-
-# Draw the gate finger right of the column at x
-proc finger {x y0 y1} {
-    poly [expr {$x + 0.19}] $y0 [expr {$x + 0.32}] $y1
-}
-
 # Find column j of a device group that starts at x0
 proc column_at {x0 j} {
     global pitch
@@ -97,12 +52,6 @@ proc track {t x0 x1} {
     global track
     lassign $track($t) y0 y1
     m1 $x0 $y0 $x1 $y1
-}
-
-# Draw a Metal2 line segment
-proc line {span x0 x1} {
-    lassign $span y0 y1
-    m2 $x0 $y0 $x1 $y1
 }
 
 # Find a column of the logic
