@@ -317,3 +317,89 @@ this change, given only the requirements and the plan, found the three cases bel
        and the capturing flip-flops in the eight highest rows at the right edge.
      - The routed block: each lane is 436 um to 440 um long (``make block`` on 2026-12-19, read
        from the routed DEF).
+
+Review of the proposed receiver change
+--------------------------------------
+
+The first layout of iv_lsrcv_1 missed row ``lsrcv_boost`` after extraction (node 2 0.19 V below
+VDD at tt and 0.21 V at ss), because its NMOS Cb leaves inversion once nb comes within a threshold
+of node 2, and the 8 fF of wiring on node 2 stops the boost early. iv_lsrcv_1 also cannot join
+ivlane_ls with the levels of iv_lsdrv_4, because at slow_1p08V_125C the library's slew thresholds
+(31% and 69% of VDD, from the measured swing) lie outside those levels (0.35 V and 0.73 V). A change
+was proposed: node 1 precharged to VDD with Cb on node 1 and MU1 gated by out, Vddl, M2 and the
+node-3 inverter removed, and the thresholds of ivlane_ls taken from the ``levels`` expressions
+(delay at 50% of VDD, slew at 20% and 80% of the span between the levels). A fresh reviewer, given
+the requirements, the plan and the proposal, found the cases below with ngspice probes of its own
+(receiver sizes of its own choosing, so R21 and R22 rest on trends). None of the change is made
+yet. The findings stand as open items of the iv_lsrcv_1 layout step, under
+``todo:lsrcv_layout`` and ``todo:lsrcv_library`` in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R20
+     - Thresholds from the ``levels`` drop the measurement that the requirements name (half the
+       measured swing). The two agree today (mid-swing 50.4% of VDD at tt, 50.6% at ss and 50.5%
+       at ff at 1 uA, up to 51.0% at 0.1 uA), but no check would catch a later drift.
+     - high
+     - Keep the thresholds from the levels, and have characterisation measure the swing of
+       iv_lsdrv_4 at each corner and fail when its middle lies more than 1% of VDD from the delay
+       threshold or a measured level lies inside a slew threshold.
+     - Open, with the library change.
+   * - R21
+     - With node 1 precharged to VDD the upper edge is met only through wiring: with Cb of 3 by
+       0.3 um at ff, -40 C and 1.32 V, node 1 peaks 0.343, 0.241, 0.165 and 0.113 V above VDD with
+       0, 3, 6 and 10 fF on node 2, and MU1's gate sees 1.66 V. The schematic no longer shows the
+       window open before layout.
+     - high
+     - Size Cb on the schematic with no added wiring, which only lowers the overshoot, and show the
+       lower edge with the largest expected wiring (for example 12 fF, 1.5 times the first
+       layout's). Extraction then confirms both edges.
+     - Open, with the circuit change.
+   * - R22
+     - In the proposed arrangement MU0, MU1 and MU8 bring node 2 to VDD without Cb (0.004 V below
+       VDD at ss with Cb removed), so the untimed ``lsrcv_boost``, S4 and S12 all pass a missing
+       Cb. Only a timed sample sees it (0.5 ns after the edge, node 2 0.203 V above VDD with Cb,
+       0.338 V below without).
+     - high
+     - Bound node 2 at a stated delay after nb crosses half of VDD, chosen so that the schematic
+       without Cb fails, and add a fault that cuts the gate of Cb.
+     - Open, with the circuit change. In the committed schematic (node 1 from Vddl) a missing Cb
+       fails ``lsrcv_boost`` by 0.36 V to 0.40 V (design probe).
+   * - R23
+     - With MU1 gated by out, node 1 joins node 2 as soon as out starts to fall, which feeds noise
+       back: the least failing amplitude at tt falls from 0.249, 0.179 and 0.159 V to 0.232, 0.166
+       and 0.149 V at 400 ps, 1 ns and 2 ns.
+     - low
+     - Run the noise-immunity study for both gate choices before choosing.
+     - Open, with the circuit change.
+   * - R24
+     - A 25% slew window (22% at ss) makes OpenSTA scale slews by 2.4 (2.7) into the kit's 20% to
+       80%, and the scaled slew of sg13g2_inv_1 into 20 fF reads 10.7% (fall) and 11.0% (rise)
+       under the simulated one, against 8.8% and 9.9% with the present window.
+     - low
+     - State the bias in the datasheet.
+     - Open, with the library change.
+   * - R25
+     - At 1.2 V the proposed 37.5% and 62.5% round to 38% and 62% (or 63%), and measuring at one
+       pair and re-simulating at another differs by about 4% on a linear ramp.
+     - low
+     - Write the percentages with one decimal, and have characterisation read them from the
+       written Liberty.
+     - Open, with the library change.
+   * - R26
+     - The proposal calls the node-3 inverter XIN0, a name the plan gives the thesis's source
+       driver, and drops Vddl and M2 without recording the departure from the thesis.
+     - low
+     - Rename the inverter, and note the departure from section 4.2 of the thesis in the CDL.
+     - Open, with the circuit change.
+
+The reviewer found sound: the diagnosis of both faults, the threshold arithmetic at all three
+supplies, delay thresholds at 50% of VDD (the kit's), and a boost fed from nb, which does not
+depend on the line's step.
