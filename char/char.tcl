@@ -11,10 +11,11 @@ source [file join $root char/spice.tcl]
 source [file join $root char/measure.tcl]
 source [file join $root char/cells.tcl]
 
-# Shares of the output swing for slews, and the settling limit
+# Shares of the levels' span for slews, and the settling and middle limits
 set lower_threshold 0.2
 set upper_threshold 0.8
 set settle_limit 0.01
+set middle_limit 0.01
 
 # Low and high level that an input is driven at, its configured levels or the rails
 proc drive_levels {levels pin vdd} {
@@ -37,13 +38,32 @@ proc rest_states {sense} {
     return {high low}
 }
 
+# Levels and thresholds of an arc, known before any run
+#
+# The input levels are the ones it is driven at. The output bounds are its configured levels,
+# or empty for an output that swings between the rails.
+proc arc_levels {description corner arc} {
+    global lower_threshold upper_threshold
+    set vdd [dict get $corner vdd]
+    set levels [cells::levels $description $vdd]
+    set related [dict get $arc related]
+    set output [dict get $arc output]
+    set pairs [lmap pin [list $related $output] {
+        expr {[dict exists $levels $pin] ? [dict get $levels $pin] : {}}
+    }]
+    set thresholds [measure::thresholds {*}$pairs $vdd $lower_threshold $upper_threshold]
+    set input [drive_levels $levels $related $vdd]
+    measure::ramp 1.0 $thresholds $input $vdd
+    return [dict create input $input bounds [lindex $pairs 1] thresholds $thresholds]
+}
+
 # Write the deck of one arc
 #
 # Each input edge has a transient of its own that starts from the operating point, so the
 # output starts at exactly the level that the op measures. A clamped output then reaches that
 # level again only on its bias current, which can take a microsecond.
 proc arc_deck {description corner arc netlist} {
-    global lower_threshold upper_threshold
+    global middle_limit
     set name [dict get $description name]
     set vdd [dict get $corner vdd]
     set levels [cells::levels $description $vdd]
@@ -52,8 +72,10 @@ proc arc_deck {description corner arc netlist} {
     set sense [dict get $arc sense]
     set in [string tolower $related]
     set out [string tolower $output]
-    lassign [drive_levels $levels $related $vdd] in_low in_high
-    set input_threshold [measure::threshold $in_low $in_high 0.5 $vdd]
+    set known [arc_levels $description $corner $arc]
+    lassign [dict get $known input] in_low in_high
+    set bounds [dict get $known bounds]
+    set thresholds [dict get $known thresholds]
 
     set lines [list [spice::header "$name [dict get $arc name] at [dict get $corner name]" \
         [dict get $corner process] [dict get $corner temp] $vdd]]
@@ -94,31 +116,23 @@ proc arc_deck {description corner arc netlist} {
         lappend lines "set rest_$state = \"\$&level\"" "destroy all"
     }
 
-    # Set the thresholds from the output's levels, its measured ones where it has levels
-    if {[dict exists $levels $output]} {
-        lassign [rest_states $sense] low_state high_state
-        lappend lines "let out_low = \$rest_$low_state" "let out_high = \$rest_$high_state"
-    } else {
-        lappend lines "let out_low = 0" "let out_high = $vdd"
-    }
-    lappend lines "let in_pct = $input_threshold"
-    foreach key {out lower upper} share [list 0.5 $lower_threshold $upper_threshold] {
-        lappend lines "let ${key}_pct = floor(100 * (out_low + $share * (out_high - out_low)) / $vdd + 0.5)"
-    }
-    foreach key {in out lower upper} {
-        lappend lines "let ${key}_level = ${key}_pct / 100 * $vdd"
-    }
+    # Set the thresholds that the levels give
     foreach key {in out lower upper} word {input output lower upper} {
+        lappend lines "let ${key}_pct = [dict get $thresholds $word]"
+        lappend lines "let ${key}_level = ${key}_pct / 100 * $vdd"
         lappend lines "echo \"threshold pct $word \$&${key}_pct\""
     }
 
-    # Skip the grid where the levels fail, so that the job reports them rather than a
-    # failed measure
-    set guarded [dict exists $levels $output]
+    # Skip the grid where the measured levels fail, so that the job reports them rather
+    # than a failed measure
+    set guarded [expr {[llength $bounds] == 2}]
     if {$guarded} {
-        lassign [dict get $levels $output] most_low least_high
+        lassign [rest_states $sense] low_state high_state
+        lassign $bounds most_low least_high
+        lappend lines "let out_low = \$rest_$low_state" "let out_high = \$rest_$high_state"
         lappend lines "let outside = (out_low gt [format %.12g $most_low]) + (out_high lt [format %.12g $least_high])\
-            + (out_low ge out_high) + (lower_level le $in_low) + (upper_level ge $in_high)"
+            + (out_low ge out_high) + (out_low ge lower_level) + (out_high le upper_level)\
+            + (abs((out_low + out_high) / 2 - out_level) gt [format %.12g [expr {$middle_limit * $vdd}]])"
         lappend lines "if outside eq 0"
     }
 
@@ -198,30 +212,31 @@ proc dut_line {description netlist} {
 
 # Levels and thresholds of an arc from the rest lines of its log
 #
-# An output with levels is held to them at its measured resting levels, and the thresholds
-# follow those levels. Any other output swings between the rails. The thresholds are
-# checked against the ones that the deck printed and measured at.
+# An output with levels is held to their bounds and to the thresholds at its measured resting
+# levels. Any other output swings between the rails. The thresholds are checked against the
+# ones that the deck printed and measured at.
 proc arc_thresholds {description corner arc log} {
-    global lower_threshold upper_threshold
+    global middle_limit
     set vdd [dict get $corner vdd]
-    set levels [cells::levels $description $vdd]
     set output [dict get $arc output]
-    set input [drive_levels $levels [dict get $arc related] $vdd]
+    set known [arc_levels $description $corner $arc]
+    set input [dict get $known input]
+    set thresholds [dict get $known thresholds]
     set rest [spice::values $log rest {current level}]
 
-    if {[dict exists $levels $output]} {
+    set middle {}
+    if {[llength [dict get $known bounds]] == 2} {
         lassign [rest_states [dict get $arc sense]] low_state high_state
         set low [dict get $rest $low_state level]
         set high [dict get $rest $high_state level]
-        lassign [dict get $levels $output] most_low least_high
-        measure::rest_levels "$output of [dict get $description name] at [dict get $corner name]" \
-            $low $high [format %.12g $most_low] [format %.12g $least_high]
+        lassign [dict get $known bounds] most_low least_high
+        set label "$output of [dict get $description name] at [dict get $corner name]"
+        measure::rest_levels $label $low $high [format %.12g $most_low] [format %.12g $least_high]
+        set middle [measure::rest_thresholds $label $low $high $thresholds $vdd $middle_limit]
     } else {
         set low 0.0
         set high $vdd
     }
-    set thresholds [measure::thresholds $input [list $low $high] $vdd $lower_threshold $upper_threshold]
-    measure::ramp 1.0 $thresholds $input $vdd
 
     set printed [dict get [spice::values $log threshold {input output lower upper}] pct]
     dict for {key value} $thresholds {
@@ -230,7 +245,7 @@ proc arc_thresholds {description corner arc log} {
                 but its levels give $value%"
         }
     }
-    return [dict create input $input output [list $low $high] thresholds $thresholds \
+    return [dict create input $input output [list $low $high] thresholds $thresholds middle $middle \
         power [dict map {state values} $rest {measure::leakage [dict get $values current] $vdd}]]
 }
 
@@ -313,6 +328,7 @@ proc arc_tables {description corner arc log} {
     }
     dict set tables thresholds $thresholds
     dict set tables levels [list $low $high]
+    dict set tables middle [dict get $found middle]
     return $tables
 }
 
@@ -390,8 +406,12 @@ proc run_arc {cell_name corner_name arc_name} {
     set result [measure_arc $description $corner $arc $netlist $folder]
     cells::write_result [file join $folder result.tcl] $result
     set thresholds [dict get $result thresholds]
-    puts [format "char: %s %s at %s measured at input %d%%, output %d%%, slew %d%% to %d%% of VDD" \
-        $cell_name $arc_name $corner_name {*}[dict values $thresholds]]
+    puts [format "char: %s %s at %s measured at input %s%%, output %s%%, slew %s%% to %s%% of VDD" \
+        $cell_name $arc_name $corner_name {*}[lmap key {input output lower upper} {dict get $thresholds $key}]]
+    if {[dict get $result middle] ne ""} {
+        puts [format "char: %s %s at %s rests at %s V and %s V, with its middle at %.2f%% of VDD" \
+            $cell_name $arc_name $corner_name {*}[dict get $result levels] [dict get $result middle]]
+    }
     puts [format "char: %s %s at %s done in %.1f s" $cell_name $arc_name $corner_name [dict get $result seconds]]
 }
 

@@ -147,8 +147,8 @@ proc cell_text {name corner_name} {
 
 # Thresholds that every arc of a library's cells was measured at, in percent of VDD
 #
-# A Liberty file has one set of thresholds, so cells whose levels need different ones
-# cannot share a library.
+# Each is written with one decimal, as the decks were given it. A Liberty file has one set of
+# thresholds, so cells whose levels need different ones cannot share a library.
 proc library_thresholds {members corner_name} {
     global root
     set found {}
@@ -160,8 +160,12 @@ proc library_thresholds {members corner_name} {
                 error "liberty: $path has no thresholds, so it comes from an older characteriser"
             }
             set thresholds [dict get $result thresholds]
-            lappend found "$cell [dict get $arc name]" \
-                [lmap key {input output lower upper} {dict get $thresholds $key}]
+            lappend found "$cell [dict get $arc name]" [lmap key {input output lower upper} {
+                if {![dict exists $thresholds $key] || ![string is double -strict [dict get $thresholds $key]]} {
+                    error "liberty: $path has no $key threshold in percent ($thresholds)"
+                }
+                format %.1f [dict get $thresholds $key]
+            }]
         }
     }
     set first [lindex $found 1]

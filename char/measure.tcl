@@ -51,9 +51,7 @@ proc measure::load_share {load volts swing direction} {
     }
 }
 
-# Threshold a share of the way from a low to a high level, in whole percent of VDD
-#
-# The deck rounds with the same expression in ngspice, so keep the order of its terms.
+# Threshold a share of the way from a low to a high level, in percent of VDD to one decimal
 proc measure::threshold {low high share volts} {
     foreach name {low high share volts} {
         number $name [set $name]
@@ -61,34 +59,59 @@ proc measure::threshold {low high share volts} {
     if {$volts <= 0} {
         error "measure: the supply is not positive ($volts V)"
     }
-    return [expr {int(floor(100.0 * ($low + $share * ($high - $low)) / $volts + 0.5))}]
+    return [format %.1f [expr {floor(1000.0 * ($low + $share * ($high - $low)) / $volts + 0.5) / 10.0}]]
 }
 
 # Liberty thresholds of an arc from the levels of its input and output
 #
-# Each level pair is a low and a high in volts. The input threshold is the middle of the
-# input's levels, the output's delay threshold the middle of its levels, and the slew
-# thresholds lie at the lower and upper shares of the output's swing.
+# Each of input and output is a low and a high in volts, or empty where the pin swings
+# between the rails. A pin with levels puts both delay thresholds at their middle and the
+# slew thresholds at the lower and upper shares of their span. Where neither pin has levels
+# the rails stand in for them. Input and output levels that give different thresholds fail,
+# because a Liberty file has one set.
 proc measure::thresholds {input output volts lower upper} {
+    number volts $volts
+    if {$volts <= 0} {
+        error "measure: the supply is not positive ($volts V)"
+    }
+    if {!([string is double -strict $lower] && [string is double -strict $upper]
+            && $lower > 0 && $lower < $upper && $upper < 1)} {
+        error "measure: the slew shares $lower and $upper do not lie in order between 0 and 1"
+    }
+
+    # Thresholds of each pin with levels
+    set found {}
     foreach name {input output} {
-        if {[llength [set $name]] != 2} {
-            error "measure: the $name levels are not a low and a high ([set $name])"
+        set pair [set $name]
+        if {[llength $pair] == 0} {
+            continue
         }
-        lassign [set $name] low high
+        if {[llength $pair] != 2} {
+            error "measure: the $name levels are not a low and a high ($pair)"
+        }
+        lassign $pair low high
         number "$name low" $low
         number "$name high" $high
         if {$high <= $low} {
             error "measure: the $name high level $high V is not above its low level $low V"
         }
+        set middle [threshold $low $high 0.5 $volts]
+        dict set found $name [dict create input $middle output $middle \
+            lower [threshold $low $high $lower $volts] upper [threshold $low $high $upper $volts]]
     }
-    if {!($lower > 0 && $lower < $upper && $upper < 1)} {
-        error "measure: the slew shares $lower and $upper do not lie in order between 0 and 1"
+
+    # Hold the two pins to one set
+    if {[dict size $found] == 2 && [dict get $found input] ne [dict get $found output]} {
+        set spelled [lmap name {input output} {
+            format "the %s levels give %s%%, slew %s%% to %s%%" $name \
+                {*}[dict values [dict remove [dict get $found $name] input]]
+        }]
+        error "measure: [join $spelled { but }] of VDD"
     }
-    return [dict create \
-        input [threshold {*}$input 0.5 $volts] \
-        output [threshold {*}$output 0.5 $volts] \
-        lower [threshold {*}$output $lower $volts] \
-        upper [threshold {*}$output $upper $volts]]
+    if {[dict size $found] == 0} {
+        return [thresholds {} [list 0.0 $volts] $volts $lower $upper]
+    }
+    return [lindex [dict values $found] 0]
 }
 
 # Full length of an input ramp whose slew between the thresholds is given
@@ -130,6 +153,44 @@ proc measure::rest_levels {name low high most_low least_high} {
         error [format "measure: %s rests at %.4g V high, below its bound of %.4g V" $name $high $least_high]
     }
     return [expr {$high - $low}]
+}
+
+# Check that the resting levels of an output with levels fit the library's thresholds
+#
+# The middle of the levels must lie within a share of VDD of the delay threshold, and each
+# level must lie outside the slew thresholds, or the output would never cross them. The
+# middle is returned in percent of VDD.
+proc measure::rest_thresholds {name low high thresholds volts limit} {
+    number "low level of $name" $low
+    number "high level of $name" $high
+    number volts $volts
+    number limit $limit
+    foreach key {output lower upper} {
+        if {![dict exists $thresholds $key]} {
+            error "measure: the thresholds of $name have no $key value ($thresholds)"
+        }
+        number "$key threshold of $name" [dict get $thresholds $key]
+    }
+    if {$volts <= 0} {
+        error "measure: the supply is not positive ($volts V)"
+    }
+    set middle [expr {($low + $high) / 2.0}]
+    set delay_level [expr {[dict get $thresholds output] / 100.0 * $volts}]
+    if {abs($middle - $delay_level) > $limit * $volts} {
+        error [format "measure: the middle of the levels of %s lies at %.2f%% of VDD, more than %.3g%% of VDD from its delay threshold of %s%%" \
+            $name [expr {100.0 * $middle / $volts}] [expr {100.0 * $limit}] [dict get $thresholds output]]
+    }
+    set lower_level [expr {[dict get $thresholds lower] / 100.0 * $volts}]
+    set upper_level [expr {[dict get $thresholds upper] / 100.0 * $volts}]
+    if {$low >= $lower_level} {
+        error [format "measure: %s rests at %.4g V low, not below its lower slew threshold of %.4g V (%s%%)" \
+            $name $low $lower_level [dict get $thresholds lower]]
+    }
+    if {$high <= $upper_level} {
+        error [format "measure: %s rests at %.4g V high, not above its upper slew threshold of %.4g V (%s%%)" \
+            $name $high $upper_level [dict get $thresholds upper]]
+    }
+    return [expr {100.0 * $middle / $volts}]
 }
 
 # Internal energy of one edge

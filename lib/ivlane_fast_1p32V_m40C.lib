@@ -12,15 +12,15 @@ library (ivlane_fast_1p32V_m40C) {
   default_inout_pin_cap : 0.006;
   default_input_pin_cap : 0.006;
   default_output_pin_cap : 0;
-  input_threshold_pct_fall : 50;
-  input_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50.0;
+  input_threshold_pct_rise : 50.0;
+  output_threshold_pct_fall : 50.0;
+  output_threshold_pct_rise : 50.0;
   slew_derate_from_library : 1;
-  slew_lower_threshold_pct_fall : 20;
-  slew_lower_threshold_pct_rise : 20;
-  slew_upper_threshold_pct_fall : 80;
-  slew_upper_threshold_pct_rise : 80;
+  slew_lower_threshold_pct_fall : 20.0;
+  slew_lower_threshold_pct_rise : 20.0;
+  slew_upper_threshold_pct_fall : 80.0;
+  slew_upper_threshold_pct_rise : 80.0;
   nom_process : 1;
   nom_temperature : -40;
   nom_voltage : 1.32;

@@ -12,15 +12,15 @@ library (ivlane_ls_fast_1p32V_m40C) {
   default_inout_pin_cap : 0.006;
   default_input_pin_cap : 0.006;
   default_output_pin_cap : 0;
-  input_threshold_pct_fall : 50;
-  input_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50.0;
+  input_threshold_pct_rise : 50.0;
+  output_threshold_pct_fall : 50.0;
+  output_threshold_pct_rise : 50.0;
   slew_derate_from_library : 1;
-  slew_lower_threshold_pct_fall : 33;
-  slew_lower_threshold_pct_rise : 33;
-  slew_upper_threshold_pct_fall : 67;
-  slew_upper_threshold_pct_rise : 67;
+  slew_lower_threshold_pct_fall : 35.9;
+  slew_lower_threshold_pct_rise : 35.9;
+  slew_upper_threshold_pct_fall : 64.1;
+  slew_upper_threshold_pct_rise : 64.1;
   nom_process : 1;
   nom_temperature : -40;
   nom_voltage : 1.32;
@@ -55,9 +55,9 @@ library (ivlane_ls_fast_1p32V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.054695;
-      rise_capacitance : 0.054695;
-      fall_capacitance : 0.0526549;
+      capacitance : 0.0547272;
+      rise_capacitance : 0.0547272;
+      fall_capacitance : 0.0526496;
       max_transition : 0.3294;
     }
     pin (X) {
@@ -73,44 +73,44 @@ library (ivlane_ls_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.11232, 0.117067, 0.131835, 0.164665, 0.233973", \
-            "0.13458, 0.139386, 0.154229, 0.187047, 0.256304", \
-            "0.162106, 0.167227, 0.182309, 0.2154, 0.284712", \
-            "0.193028, 0.198433, 0.213847, 0.246572, 0.315586", \
-            "0.20794, 0.213522, 0.228674, 0.261073, 0.329582" \
+            "0.115062, 0.119798, 0.134593, 0.167431, 0.23666", \
+            "0.141557, 0.146401, 0.161227, 0.194042, 0.26325", \
+            "0.170604, 0.175894, 0.191154, 0.224353, 0.293886", \
+            "0.199038, 0.204532, 0.219509, 0.251875, 0.32113", \
+            "0.212743, 0.218347, 0.233478, 0.26595, 0.334033" \
           );
         }
         rise_transition (table_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.028842, 0.031592, 0.041877, 0.067577, 0.142687", \
-            "0.028529, 0.031261, 0.0415, 0.067373, 0.142566", \
-            "0.028316, 0.030824, 0.040856, 0.067014, 0.142267", \
-            "0.027667, 0.030052, 0.039674, 0.065617, 0.14155", \
-            "0.027549, 0.029749, 0.038269, 0.062524, 0.138518" \
+            "0.02324, 0.025506, 0.033815, 0.054065, 0.111366", \
+            "0.022979, 0.025158, 0.03337, 0.05386, 0.111373", \
+            "0.022913, 0.024933, 0.032887, 0.053565, 0.111165", \
+            "0.022571, 0.024398, 0.031683, 0.05184, 0.110132", \
+            "0.022872, 0.024683, 0.031381, 0.049493, 0.107472" \
           );
         }
         cell_fall (table_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.101503, 0.105293, 0.117498, 0.145898, 0.21147", \
-            "0.120535, 0.124413, 0.136611, 0.164895, 0.230397", \
-            "0.141556, 0.145686, 0.158133, 0.186516, 0.252056", \
-            "0.163602, 0.168014, 0.180926, 0.209373, 0.27466", \
-            "0.173242, 0.177476, 0.190269, 0.218457, 0.283821" \
+            "0.10387, 0.107698, 0.119874, 0.148285, 0.213897", \
+            "0.126345, 0.130262, 0.142513, 0.170726, 0.236158", \
+            "0.147649, 0.151873, 0.164482, 0.192712, 0.258182", \
+            "0.167953, 0.172409, 0.185238, 0.213629, 0.278922", \
+            "0.174786, 0.17911, 0.192028, 0.220133, 0.285283" \
           );
         }
         fall_transition (table_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.022967, 0.025476, 0.034186, 0.057733, 0.137083", \
-            "0.022366, 0.024809, 0.03348, 0.057455, 0.136966", \
-            "0.021756, 0.024168, 0.032969, 0.057139, 0.137039", \
-            "0.020738, 0.023115, 0.031912, 0.056374, 0.136201", \
-            "0.020318, 0.022546, 0.030845, 0.055, 0.135179" \
+            "0.018506, 0.020573, 0.027487, 0.046257, 0.106721", \
+            "0.017959, 0.019942, 0.026925, 0.045946, 0.106592", \
+            "0.017542, 0.019511, 0.026454, 0.045559, 0.106741", \
+            "0.016839, 0.01872, 0.025631, 0.045119, 0.106064", \
+            "0.016776, 0.018533, 0.025034, 0.043757, 0.105398" \
           );
         }
       }
@@ -120,22 +120,22 @@ library (ivlane_ls_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.446891, 0.452954, 0.474121, 0.518551, 0.61952", \
-            "0.453601, 0.4606, 0.482808, 0.527396, 0.628993", \
-            "0.471821, 0.479793, 0.503964, 0.549832, 0.651915", \
-            "0.483023, 0.49476, 0.524252, 0.573473, 0.667486", \
-            "0.483655, 0.49538, 0.523456, 0.572823, 0.67958" \
+            "0.447185, 0.453351, 0.474628, 0.520431, 0.620194", \
+            "0.457829, 0.464991, 0.487599, 0.533784, 0.634507", \
+            "0.477566, 0.486109, 0.510337, 0.557737, 0.660025", \
+            "0.481828, 0.494315, 0.523406, 0.574634, 0.674348", \
+            "0.490118, 0.50033, 0.522953, 0.569864, 0.679797" \
           );
         }
         fall_power (energy_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.506831, 0.511899, 0.526669, 0.550796, 0.63192", \
-            "0.516155, 0.522163, 0.538223, 0.56299, 0.644468", \
-            "0.532421, 0.539675, 0.55789, 0.583866, 0.665633", \
-            "0.549666, 0.559715, 0.580996, 0.60884, 0.691945", \
-            "0.569609, 0.579715, 0.597649, 0.624075, 0.70895" \
+            "0.507534, 0.512755, 0.527728, 0.551758, 0.633077", \
+            "0.520797, 0.527019, 0.543394, 0.568189, 0.649684", \
+            "0.53697, 0.544874, 0.563922, 0.590306, 0.672532", \
+            "0.554781, 0.5656, 0.586821, 0.614908, 0.698161", \
+            "0.588332, 0.595994, 0.60831, 0.629051, 0.716855" \
           );
         }
       }

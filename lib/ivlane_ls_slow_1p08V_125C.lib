@@ -12,15 +12,15 @@ library (ivlane_ls_slow_1p08V_125C) {
   default_inout_pin_cap : 0.006;
   default_input_pin_cap : 0.006;
   default_output_pin_cap : 0;
-  input_threshold_pct_fall : 50;
-  input_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50.0;
+  input_threshold_pct_rise : 50.0;
+  output_threshold_pct_fall : 50.0;
+  output_threshold_pct_rise : 50.0;
   slew_derate_from_library : 1;
-  slew_lower_threshold_pct_fall : 31;
-  slew_lower_threshold_pct_rise : 31;
-  slew_upper_threshold_pct_fall : 69;
-  slew_upper_threshold_pct_rise : 69;
+  slew_lower_threshold_pct_fall : 39.4;
+  slew_lower_threshold_pct_rise : 39.4;
+  slew_upper_threshold_pct_fall : 60.6;
+  slew_upper_threshold_pct_rise : 60.6;
   nom_process : 1;
   nom_temperature : 125;
   nom_voltage : 1.08;
@@ -55,9 +55,9 @@ library (ivlane_ls_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0462102;
-      rise_capacitance : 0.0462102;
-      fall_capacitance : 0.0460184;
+      capacitance : 0.0461602;
+      rise_capacitance : 0.0461602;
+      fall_capacitance : 0.0460296;
       max_transition : 0.3294;
     }
     pin (X) {
@@ -73,44 +73,44 @@ library (ivlane_ls_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.283909, 0.295416, 0.33116, 0.408944, 0.571688", \
-            "0.305648, 0.317292, 0.353127, 0.430862, 0.593591", \
-            "0.338892, 0.350496, 0.386435, 0.464107, 0.626665", \
-            "0.409332, 0.42131, 0.456665, 0.534067, 0.696586", \
-            "0.47445, 0.487252, 0.523462, 0.601029, 0.764169" \
+            "0.293989, 0.30563, 0.341391, 0.41912, 0.581934", \
+            "0.333872, 0.345503, 0.381356, 0.459146, 0.621854", \
+            "0.391937, 0.403814, 0.439517, 0.517017, 0.679504", \
+            "0.485305, 0.497893, 0.534452, 0.611672, 0.774592", \
+            "0.544385, 0.557625, 0.592945, 0.668595, 0.830365" \
           );
         }
         rise_transition (table_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.081431, 0.087198, 0.108298, 0.162096, 0.332019", \
-            "0.081281, 0.087139, 0.1081, 0.162093, 0.331909", \
-            "0.081142, 0.086772, 0.107822, 0.161894, 0.331459", \
-            "0.079402, 0.084823, 0.106195, 0.160845, 0.330597", \
-            "0.078016, 0.083413, 0.10438, 0.159846, 0.33143" \
+            "0.042601, 0.045874, 0.056826, 0.083924, 0.166446", \
+            "0.042562, 0.045581, 0.056545, 0.083831, 0.165973", \
+            "0.041846, 0.045044, 0.05614, 0.083496, 0.166355", \
+            "0.040919, 0.044058, 0.054993, 0.08298, 0.16575", \
+            "0.03965, 0.04252, 0.05342, 0.08182, 0.16533" \
           );
         }
         cell_fall (table_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.244461, 0.25356, 0.283044, 0.351848, 0.514233", \
-            "0.265121, 0.274272, 0.30382, 0.372664, 0.535208", \
-            "0.295087, 0.304512, 0.333733, 0.402634, 0.564994", \
-            "0.357357, 0.366821, 0.396484, 0.464941, 0.62708", \
-            "0.413362, 0.423279, 0.453406, 0.521784, 0.683989" \
+            "0.254329, 0.263609, 0.293206, 0.361722, 0.524417", \
+            "0.290668, 0.299939, 0.329291, 0.398186, 0.560614", \
+            "0.342249, 0.351471, 0.380773, 0.449168, 0.611427", \
+            "0.423174, 0.433449, 0.463776, 0.532042, 0.694212", \
+            "0.481735, 0.492145, 0.522955, 0.591615, 0.753565" \
           );
         }
         fall_transition (table_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.061262, 0.066572, 0.085627, 0.140192, 0.335457", \
-            "0.060952, 0.066435, 0.085385, 0.140458, 0.335273", \
-            "0.060203, 0.065708, 0.085137, 0.139959, 0.335445", \
-            "0.058629, 0.064016, 0.083621, 0.138999, 0.335031", \
-            "0.057618, 0.062845, 0.082663, 0.138902, 0.335367" \
+            "0.032258, 0.035178, 0.045135, 0.073185, 0.166588", \
+            "0.031943, 0.034815, 0.044875, 0.073063, 0.166881", \
+            "0.031344, 0.034236, 0.044397, 0.07278, 0.166943", \
+            "0.030618, 0.033432, 0.043714, 0.07238, 0.16705", \
+            "0.03001, 0.03281, 0.04308, 0.07226, 0.16609" \
           );
         }
       }
@@ -120,22 +120,22 @@ library (ivlane_ls_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.328381, 0.330225, 0.340477, 0.367787, 0.427542", \
-            "0.328064, 0.33, 0.340615, 0.367947, 0.428223", \
-            "0.328998, 0.331181, 0.342398, 0.369453, 0.429303", \
-            "0.336877, 0.339387, 0.351327, 0.378634, 0.438146", \
-            "0.345239, 0.348357, 0.361143, 0.390022, 0.449384" \
+            "0.328136, 0.330096, 0.340756, 0.367568, 0.427743", \
+            "0.328752, 0.330817, 0.341908, 0.369359, 0.429148", \
+            "0.334445, 0.336836, 0.348648, 0.375815, 0.435407", \
+            "0.346201, 0.349513, 0.36231, 0.39096, 0.451007", \
+            "0.338946, 0.345756, 0.363735, 0.395387, 0.450149" \
           );
         }
         fall_power (energy_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.35254, 0.354318, 0.3621, 0.376919, 0.420539", \
-            "0.352718, 0.354665, 0.36271, 0.377633, 0.421054", \
-            "0.354642, 0.356929, 0.365249, 0.380325, 0.424065", \
-            "0.362249, 0.365046, 0.374169, 0.389752, 0.433322", \
-            "0.369664, 0.373277, 0.383573, 0.399196, 0.443366" \
+            "0.352573, 0.35447, 0.362517, 0.377036, 0.420449", \
+            "0.354382, 0.356478, 0.36492, 0.37998, 0.423376", \
+            "0.360138, 0.362575, 0.371571, 0.386893, 0.430608", \
+            "0.370594, 0.374485, 0.385179, 0.400977, 0.445142", \
+            "0.373818, 0.379351, 0.392159, 0.409443, 0.454105" \
           );
         }
       }

@@ -12,15 +12,15 @@ library (ivlane_ls_typ_1p20V_25C) {
   default_inout_pin_cap : 0.006;
   default_input_pin_cap : 0.006;
   default_output_pin_cap : 0;
-  input_threshold_pct_fall : 50;
-  input_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50.0;
+  input_threshold_pct_rise : 50.0;
+  output_threshold_pct_fall : 50.0;
+  output_threshold_pct_rise : 50.0;
   slew_derate_from_library : 1;
-  slew_lower_threshold_pct_fall : 33;
-  slew_lower_threshold_pct_rise : 33;
-  slew_upper_threshold_pct_fall : 66;
-  slew_upper_threshold_pct_rise : 66;
+  slew_lower_threshold_pct_fall : 37.5;
+  slew_lower_threshold_pct_rise : 37.5;
+  slew_upper_threshold_pct_fall : 62.5;
+  slew_upper_threshold_pct_rise : 62.5;
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.2;
@@ -55,9 +55,9 @@ library (ivlane_ls_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0494304;
-      rise_capacitance : 0.0494304;
-      fall_capacitance : 0.0488913;
+      capacitance : 0.0494593;
+      rise_capacitance : 0.0494593;
+      fall_capacitance : 0.0488969;
       max_transition : 0.3294;
     }
     pin (X) {
@@ -73,44 +73,44 @@ library (ivlane_ls_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.172946, 0.179821, 0.201281, 0.248572, 0.34791", \
-            "0.19767, 0.20462, 0.226155, 0.273431, 0.372721", \
-            "0.233177, 0.240266, 0.261828, 0.308931, 0.408094", \
-            "0.28718, 0.294854, 0.317089, 0.36413, 0.463429", \
-            "0.319651, 0.327653, 0.348875, 0.395344, 0.494163" \
+            "0.177549, 0.184467, 0.206004, 0.253207, 0.352569", \
+            "0.210252, 0.217207, 0.238757, 0.285987, 0.38519", \
+            "0.25347, 0.26078, 0.282585, 0.329724, 0.429007", \
+            "0.3061, 0.313879, 0.335174, 0.382481, 0.481336", \
+            "0.336163, 0.34426, 0.3653, 0.41156, 0.5098" \
           );
         }
         rise_transition (table_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.042561, 0.046308, 0.059561, 0.09232, 0.187152", \
-            "0.042294, 0.045999, 0.059184, 0.092098, 0.187386", \
-            "0.041534, 0.045242, 0.058402, 0.091415, 0.187173", \
-            "0.04035, 0.043779, 0.056856, 0.090335, 0.186689", \
-            "0.038844, 0.04213, 0.054921, 0.088647, 0.185324" \
+            "0.031432, 0.034188, 0.043565, 0.066888, 0.135133", \
+            "0.031026, 0.033805, 0.043313, 0.066806, 0.135021", \
+            "0.030452, 0.033076, 0.042612, 0.066178, 0.134715", \
+            "0.02943, 0.031879, 0.041244, 0.065334, 0.134358", \
+            "0.029193, 0.031437, 0.04004, 0.0636, 0.13336" \
           );
         }
         cell_fall (table_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.156595, 0.162115, 0.179792, 0.220919, 0.31424", \
-            "0.178535, 0.184142, 0.201889, 0.242871, 0.336172", \
-            "0.209499, 0.215207, 0.232998, 0.273851, 0.367059", \
-            "0.254865, 0.261128, 0.279599, 0.320427, 0.413404", \
-            "0.285578, 0.292116, 0.310885, 0.351897, 0.444835" \
+            "0.160757, 0.166181, 0.18399, 0.225058, 0.318497", \
+            "0.189609, 0.195248, 0.2129, 0.253849, 0.347141", \
+            "0.226386, 0.232164, 0.250365, 0.291323, 0.384466", \
+            "0.272543, 0.279006, 0.29772, 0.338714, 0.431338", \
+            "0.300278, 0.306464, 0.325203, 0.36604, 0.4589" \
           );
         }
         fall_transition (table_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.034413, 0.037889, 0.049698, 0.08134, 0.185005", \
-            "0.033944, 0.037381, 0.049245, 0.081163, 0.184876", \
-            "0.033002, 0.036391, 0.048422, 0.080612, 0.184652", \
-            "0.031967, 0.035303, 0.047398, 0.079928, 0.184686", \
-            "0.030942, 0.034268, 0.046297, 0.07967, 0.183517" \
+            "0.025231, 0.027755, 0.036413, 0.059323, 0.130907", \
+            "0.024763, 0.027286, 0.036029, 0.059089, 0.130586", \
+            "0.024193, 0.026657, 0.035408, 0.058557, 0.130665", \
+            "0.023254, 0.025777, 0.034566, 0.058241, 0.130004", \
+            "0.022803, 0.025178, 0.033829, 0.057714, 0.12992" \
           );
         }
       }
@@ -120,22 +120,22 @@ library (ivlane_ls_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.387561, 0.390843, 0.405393, 0.43755, 0.505075", \
-            "0.388521, 0.392077, 0.407655, 0.439871, 0.507517", \
-            "0.397012, 0.401183, 0.417063, 0.449771, 0.516931", \
-            "0.411739, 0.417251, 0.434864, 0.468796, 0.535236", \
-            "0.403873, 0.412789, 0.436459, 0.474843, 0.534101" \
+            "0.387499, 0.390835, 0.405504, 0.437997, 0.505369", \
+            "0.390632, 0.394581, 0.410196, 0.442664, 0.509959", \
+            "0.403196, 0.407786, 0.424763, 0.458276, 0.526459", \
+            "0.409425, 0.417063, 0.439114, 0.470983, 0.53457", \
+            "0.398038, 0.40795, 0.431541, 0.470742, 0.542224" \
           );
         }
         fall_power (energy_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.419488, 0.42204, 0.43179, 0.448437, 0.499755", \
-            "0.422152, 0.425272, 0.435793, 0.452616, 0.504116", \
-            "0.430217, 0.434048, 0.445366, 0.462431, 0.514239", \
-            "0.443081, 0.448469, 0.46203, 0.480671, 0.532731", \
-            "0.448129, 0.45548, 0.471354, 0.490911, 0.543907" \
+            "0.419752, 0.422065, 0.432244, 0.448918, 0.500284", \
+            "0.424349, 0.427593, 0.438506, 0.455548, 0.507087", \
+            "0.435327, 0.439438, 0.45194, 0.469462, 0.521188", \
+            "0.446097, 0.452754, 0.468, 0.487152, 0.539637", \
+            "0.449777, 0.458131, 0.474953, 0.495554, 0.548111" \
           );
         }
       }

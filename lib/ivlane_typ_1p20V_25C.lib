@@ -12,15 +12,15 @@ library (ivlane_typ_1p20V_25C) {
   default_inout_pin_cap : 0.006;
   default_input_pin_cap : 0.006;
   default_output_pin_cap : 0;
-  input_threshold_pct_fall : 50;
-  input_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50.0;
+  input_threshold_pct_rise : 50.0;
+  output_threshold_pct_fall : 50.0;
+  output_threshold_pct_rise : 50.0;
   slew_derate_from_library : 1;
-  slew_lower_threshold_pct_fall : 20;
-  slew_lower_threshold_pct_rise : 20;
-  slew_upper_threshold_pct_fall : 80;
-  slew_upper_threshold_pct_rise : 80;
+  slew_lower_threshold_pct_fall : 20.0;
+  slew_lower_threshold_pct_rise : 20.0;
+  slew_upper_threshold_pct_fall : 80.0;
+  slew_upper_threshold_pct_rise : 80.0;
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.2;

@@ -404,4 +404,115 @@ test describe-script-error {a description that does not evaluate fails} -body {
     cells::describe_file [sample_cell broken $good_cell "set cell(loads"] tc_cell
 } -returnCodes error -match glob -result {cells: *}
 
+# Thresholds from configured levels
+
+# Point the characteriser at a configuration of one corner whose tc_ideal entry carries the given lines
+proc ideal_config {name vdd lines} {
+    global work
+    set path [file join $work $name.toml]
+    set file [open $path w]
+    puts $file "# $name\n\n\[library\]\ncells = \[\"tc_ideal\"\]\n"
+    puts $file "\[\[corner\]\]\nname = \"corner_$name\"\nprocess = \"tt\"\nvdd = $vdd\ntemp = 25\n"
+    puts $file "\[\[cell\]\]\nname = \"tc_ideal\"\n$lines"
+    close $file
+    set cells::config_path $path
+    unset -nocomplain cells::config
+    return [cells::corner corner_$name]
+}
+
+proc ideal_description {} {
+    global cases
+    return [cells::describe_file [file join $cases ideal cell.tcl] tc_ideal]
+}
+
+# Deck of the ideal cell under a configuration
+proc ideal_deck {name vdd lines} {
+    global cases
+    set corner [ideal_config $name $vdd $lines]
+    set description [ideal_description]
+    return [arc_deck $description $corner [lindex [dict get $description arcs] 0] \
+        [file join $cases ideal tc_ideal.spice]]
+}
+
+proc deck_thresholds {deck} {
+    return [regexp -all -inline -line {^let \w+_pct = .*$} $deck]
+}
+
+set swing_levels {levels = {X = ["0.35", "vdd - 0.35"]}}
+
+test deck-rails {a cell without levels is given 50% and 20% to 80% as constants} -body {
+    deck_thresholds [ideal_deck rails 1.2 {}]
+} -result {{let in_pct = 50.0} {let out_pct = 50.0} {let lower_pct = 20.0} {let upper_pct = 80.0}}
+
+test deck-output-levels {output levels at 1.08 V give the deck one-decimal thresholds} -body {
+    deck_thresholds [ideal_deck output 1.08 $swing_levels]
+} -result {{let in_pct = 50.0} {let out_pct = 50.0} {let lower_pct = 39.4} {let upper_pct = 60.6}}
+
+test deck-output-guard {a deck of an output with levels skips its grid past the 1% middle} -body {
+    lindex [regexp -inline -line {^let outside = .*$} [ideal_deck guard 1.2 $swing_levels]] 0
+} -match glob -result {*(abs((out_low + out_high) / 2 - out_level) gt 0.012)}
+
+test deck-input-levels {input levels at 1.32 V drive the input and set the thresholds} -body {
+    set deck [ideal_deck input 1.32 {levels = {A = ["0.35", "vdd - 0.35"]}}]
+    list [regexp -inline -line {^vin .*$} $deck] [deck_thresholds $deck] [regexp -line {^let outside} $deck]
+} -result {{{vin a 0 pulse(0.35 0.97 0 1p 1p 1 2)}} {{let in_pct = 50.0} {let out_pct = 50.0} {let lower_pct = 35.9} {let upper_pct = 64.1}} 0}
+
+test deck-levels-differ {input and output levels that give different thresholds fail before a run} -body {
+    ideal_deck differ 1.2 {levels = {A = ["0.35", "vdd - 0.35"], X = ["0.3", "vdd - 0.3"]}}
+} -returnCodes error -result {measure: the input levels give 50.0%, slew 37.5% to 62.5% but the output levels give 50.0%, slew 35.0% to 65.0% of VDD}
+
+# Resting levels and printed thresholds read back from a log
+
+set rest_log {
+rest low current -1e-06
+rest low level 0.2612
+rest high current -1.1e-06
+rest high level 0.9281
+threshold pct input 50
+threshold pct output 50
+threshold pct lower 37.5
+threshold pct upper 62.5
+}
+
+# Read the log's levels and thresholds with one line replaced
+proc read_rest {changes} {
+    global rest_log swing_levels
+    set corner [ideal_config rest 1.2 $swing_levels]
+    set description [ideal_description]
+    return [arc_thresholds $description $corner [lindex [dict get $description arcs] 0] \
+        [string map $changes $rest_log]]
+}
+
+test rest-log {the measured levels give their middle and the configured thresholds stand} -body {
+    set found [read_rest {}]
+    list [dict get $found output] [dict get $found thresholds] [format %.2f [dict get $found middle]]
+} -result {{0.2612 0.9281} {input 50.0 output 50.0 lower 37.5 upper 62.5} 49.55}
+
+test rest-log-middle-past {levels whose middle lies 1.01% of VDD off the delay threshold fail} -body {
+    read_rest {"high level 0.9281" "high level 0.9146"}
+} -returnCodes error -result {measure: the middle of the levels of X of tc_ideal at corner_rest lies at 48.99% of VDD, more than 1% of VDD from its delay threshold of 50.0%}
+
+test rest-log-middle-inside {levels whose middle lies 0.99% of VDD off the delay threshold pass} -body {
+    format %.2f [dict get [read_rest {"high level 0.9281" "high level 0.9150"}] middle]
+} -result 49.01
+
+test rest-log-bound {a low level over its bound fails before the thresholds are checked} -body {
+    read_rest {"low level 0.2612" "low level 0.3501"}
+} -returnCodes error -result {measure: X of tc_ideal at corner_rest rests at 0.3501 V low, above its bound of 0.35 V}
+
+test rest-log-printed {a deck that printed another threshold fails} -body {
+    read_rest {"lower 37.5" "lower 38"}
+} -returnCodes error -result {char: the deck measured at a lower threshold of 38%, but its levels give 37.5%}
+
+test rest-log-missing {a log without the high resting level fails} -body {
+    read_rest {"rest high level 0.9281" ""}
+} -returnCodes error -match glob -result {spice: level missing*}
+
+test rest-log-garbled {a resting level that is no number fails} -body {
+    read_rest {"high level 0.9281" "high level failed"}
+} -returnCodes error -match glob -result {spice: level is not a number*}
+
+set cells::config_path signoff/ivlane.toml
+unset -nocomplain cells::config
+
 cleanupTests

@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 cd [file dirname [file dirname [file normalize [info script]]]]
 source char/liberty.tcl
+puts "liberty.test: the Liberty writer on fixture results"
 
 set scratch [file normalize build/tests/liberty_scratch]
 file mkdir $scratch
@@ -157,5 +158,51 @@ test library-unknown-corner {a corner the configuration lacks fails} -body {
 test library-unknown-library {a library without cells fails} -body {
     library_text nolibrary typ_1p20V_25C
 } -returnCodes error -result {liberty: library nolibrary has no cells}
+
+# Thresholds in the header
+
+# Rewrite the thresholds of the fixture's typical arc in a fresh tree
+proc threshold_root {name thresholds} {
+    set folder [fixture_root $name]
+    set path [file join $folder build char typ_1p20V_25C tc_buf A_X result.tcl]
+    set result [cells::read_result $path]
+    cells::write_result $path [dict replace $result thresholds $thresholds]
+    use_root $folder
+    return $folder
+}
+
+proc header_thresholds {text} {
+    lmap key {input output slew_lower slew_upper} {
+        regexp -inline "${key}_threshold_pct_rise : \[^;\]+;" $text
+    }
+}
+
+test library-thresholds-decimal {whole-percent thresholds are written with one decimal} -body {
+    header_thresholds [library_text tc typ_1p20V_25C]
+} -result {{{input_threshold_pct_rise : 50.0;}} {{output_threshold_pct_rise : 50.0;}} {{slew_lower_threshold_pct_rise : 20.0;}} {{slew_upper_threshold_pct_rise : 80.0;}}}
+
+test library-thresholds-tenths {thresholds of a low-swing arc keep their tenths} -setup {
+    threshold_root liberty_tenths {input 50.0 output 50.0 lower 39.4 upper 60.6}
+} -body {
+    header_thresholds [library_text tc typ_1p20V_25C]
+} -cleanup {
+    use_root $fixture
+} -result {{{input_threshold_pct_rise : 50.0;}} {{output_threshold_pct_rise : 50.0;}} {{slew_lower_threshold_pct_rise : 39.4;}} {{slew_upper_threshold_pct_rise : 60.6;}}}
+
+test library-thresholds-garbled {a threshold that is no number fails} -setup {
+    threshold_root liberty_garbled_threshold {input 50.0 output 50.0 lower 39,4 upper 60.6}
+} -body {
+    library_text tc typ_1p20V_25C
+} -cleanup {
+    use_root $fixture
+} -returnCodes error -match glob -result {liberty: */A_X/result.tcl has no lower threshold in percent (input 50.0 output 50.0 lower 39,4 upper 60.6)}
+
+test library-thresholds-missing {thresholds without an upper value fail} -setup {
+    threshold_root liberty_missing_threshold {input 50.0 output 50.0 lower 39.4}
+} -body {
+    library_text tc typ_1p20V_25C
+} -cleanup {
+    use_root $fixture
+} -returnCodes error -match glob -result {liberty: */A_X/result.tcl has no upper threshold in percent*}
 
 cleanupTests

@@ -188,34 +188,29 @@ test levels-unknown-pin {levels of a pin the cell lacks fail} -body {
     clamp_levels pin {levels = {Y = ["0.25 * vdd", "0.75 * vdd"]}}
 } -returnCodes error -result {cells: tc_clamp has levels for Y, which is no pin of the cell}
 
-# Threshold arithmetic against hand calculations
+# Thresholds from levels against hand calculations
 #
-# Levels of 0.292 V and 0.905 V at 1.2 V: the middle is 0.5985 V (49.9%), 20% of the swing
-# lies at 0.4146 V (34.6%) and 80% at 0.7824 V (65.2%).
+# Bounds of 0.36 V and 0.84 V at 1.2 V: the middle is 0.6 V (50%), 20% of the span lies at
+# 0.456 V (38%) and 80% at 0.744 V (62%).
 
-test thresholds-hand {the thresholds of a clamped output round to whole percent} -body {
-    measure::thresholds {0.0 1.2} {0.292 0.905} 1.2 0.2 0.8
-} -result {input 50 output 50 lower 35 upper 65}
-
-test thresholds-full-swing {a rail to rail output keeps 50% and 20% to 80% at every supply} -body {
-    list [measure::thresholds {0.0 1.2} {0.0 1.2} 1.2 0.2 0.8] \
-        [measure::thresholds {0.0 1.08} {0.0 1.08} 1.08 0.2 0.8]
-} -result {{input 50 output 50 lower 20 upper 80} {input 50 output 50 lower 20 upper 80}}
+test thresholds-hand {the bounds of a clamped output give its thresholds} -body {
+    measure::thresholds {} {0.36 0.84} 1.2 0.2 0.8
+} -result {input 50.0 output 50.0 lower 38.0 upper 62.0}
 
 test thresholds-near-ground {levels near ground give low thresholds} -body {
-    measure::thresholds {0.0 1.2} {0.1 0.5} 1.2 0.2 0.8
-} -result {input 50 output 25 lower 15 upper 35}
+    measure::thresholds {} {0.1 0.5} 1.2 0.2 0.8
+} -result {input 25.0 output 25.0 lower 15.0 upper 35.0}
 
 test thresholds-near-supply {levels near VDD give high thresholds} -body {
-    measure::thresholds {0.0 1.2} {0.7 1.1} 1.2 0.2 0.8
-} -result {input 50 output 75 lower 65 upper 85}
+    measure::thresholds {} {0.7 1.1} 1.2 0.2 0.8
+} -result {input 75.0 output 75.0 lower 65.0 upper 85.0}
 
 test thresholds-input-levels {an input driven between its levels has its threshold at their middle} -body {
-    dict get [measure::thresholds {0.1 0.9} {0.0 1.2} 1.2 0.2 0.8] input
-} -result 42
+    dict get [measure::thresholds {0.1 0.9} {} 1.2 0.2 0.8] input
+} -result 41.7
 
 test thresholds-reversed {output levels given high first fail} -body {
-    measure::thresholds {0.0 1.2} {0.905 0.292} 1.2 0.2 0.8
+    measure::thresholds {} {0.905 0.292} 1.2 0.2 0.8
 } -returnCodes error -result {measure: the output high level 0.292 V is not above its low level 0.905 V}
 
 test ramp-hand {the ramp is the slew over the thresholds' share of VDD} -body {
@@ -256,16 +251,16 @@ test rest-reversed {levels in the wrong order fail as no swing} -body {
 #
 # X swings between 0.3 V and 0.9 V through 1k up and 3k down, with tau = 1k x 1 pF = 1 ns
 # at the largest load. X crosses the middle of 0.6 V after tau ln 1.5, and the slew
-# thresholds at 35% and 65% of 1.2 V (0.42 V and 0.78 V) are tau ln(0.78 / 0.42) apart.
+# thresholds at 38% and 62% of 1.2 V (0.456 V and 0.744 V) are tau ln(0.744 / 0.456) apart.
 
 set tau 1.0
 set log15 [expr {log(1.5)}]
-set slew_log [expr {log(0.78 / 0.42)}]
+set slew_log [expr {log(0.744 / 0.456)}]
 
-test clamp-levels {the measured levels and the thresholds follow the clamp} -body {
+test clamp-levels {the levels are measured and the thresholds follow the bounds} -body {
     set result [clamp_arc]
-    list [dict get $result levels] [dict get $result thresholds]
-} -result {{0.3 0.9} {input 50 output 50 lower 35 upper 65}}
+    list [dict get $result levels] [dict get $result thresholds] [format %.2f [dict get $result middle]]
+} -result {{0.3 0.9} {input 50.0 output 50.0 lower 38.0 upper 62.0} 50.00}
 
 test clamp-rise-delay {rise delay at 1 pF is tau ln 1.5} -body {
     far [last_column [dict get [clamp_arc] rise_delay]] [expr {$tau * $log15}]
@@ -275,11 +270,11 @@ test clamp-fall-delay {fall delay at 1 pF is 3 tau ln 1.5} -body {
     far [last_column [dict get [clamp_arc] fall_delay]] [expr {3 * $tau * $log15}]
 } -result {}
 
-test clamp-rise-transition {rise between 35% and 65% of VDD at 1 pF is tau ln(0.78 / 0.42)} -body {
+test clamp-rise-transition {rise between 38% and 62% of VDD at 1 pF is tau ln(0.744 / 0.456)} -body {
     far [last_column [dict get [clamp_arc] rise_transition]] [expr {$tau * $slew_log}]
 } -result {}
 
-test clamp-fall-transition {fall between 65% and 35% of VDD at 1 pF is 3 tau ln(0.78 / 0.42)} -body {
+test clamp-fall-transition {fall between 62% and 38% of VDD at 1 pF is 3 tau ln(0.744 / 0.456)} -body {
     far [last_column [dict get [clamp_arc] fall_transition]] [expr {3 * $tau * $slew_log}]
 } -result {}
 
@@ -323,7 +318,7 @@ test clamp-input-drive {an input with levels is driven between them and measured
         [file join $cases clamp tc_clamp.spice]]
     list [regexp -inline -line {^vin .*$} $deck] [regexp -inline -line {^let in_pct .*$} $deck] \
         [regexp -inline -line {^let ramp .*$} $deck]
-} -result {{{vin a 0 pulse(0.3 0.9 0 1p 1p 1 2)}} {{let in_pct = 50}} {{let ramp = $slew * 0.6 / (upper_level - lower_level)}}}
+} -result {{{vin a 0 pulse(0.3 0.9 0 1p 1p 1 2)}} {{let in_pct = 50.0}} {{let ramp = $slew * 0.6 / (upper_level - lower_level)}}}
 
 test clamp-input-leakage {an input with levels rests at them for leakage} -body {
     use_config $project_root [clamp_config input {levels = {A = ["0.25 * vdd", "0.75 * vdd"]}}]
@@ -392,26 +387,26 @@ test names-sketches {a configuration of schematic-only cells fails} -body {
 
 # Liberty
 
-test liberty-low-swing {the low-swing library's header carries its measured thresholds} -body {
+test liberty-low-swing {the low-swing library's header carries the thresholds of its levels} -body {
     use_config [fixture_root liberty_ls] signoff/ls.toml
     header_thresholds [library_text tc_ls typ_1p20V_25C]
-} -result {50 50 50 50 35 35 65 65}
+} -result {50.0 50.0 50.0 50.0 37.5 37.5 62.5 62.5}
 
 test liberty-corner {each corner's library carries its own thresholds} -body {
     use_config [fixture_root liberty_corner] signoff/ls.toml
     set text [library_text tc_ls slow_1p08V_125C]
     list [regexp -inline {library \([^)]*\)} $text] [header_thresholds $text]
-} -result {{{library (tc_ls_slow_1p08V_125C)}} {50 50 50 50 31 31 69 69}}
+} -result {{{library (tc_ls_slow_1p08V_125C)}} {50.0 50.0 50.0 50.0 39.4 39.4 60.6 60.6}}
 
 test liberty-full-swing {the full-swing library keeps 50% and 20% to 80%} -body {
     use_config [fixture_root liberty_full] signoff/ls.toml
     header_thresholds [library_text tc typ_1p20V_25C]
-} -result {50 50 50 50 20 20 80 80}
+} -result {50.0 50.0 50.0 50.0 20.0 20.0 80.0 80.0}
 
 test liberty-different-thresholds {a library whose cells need different thresholds fails} -body {
     use_config [fixture_root liberty_mixed] signoff/mixed.toml
     library_text tc_ls typ_1p20V_25C
-} -returnCodes error -result {liberty: the cells of one library need one set of thresholds at typ_1p20V_25C, but tc_lsdrv A_X at input 50%, output 50%, slew 35% to 65%, tc_lsdrv_b A_X at input 50%, output 48%, slew 33% to 64%}
+} -returnCodes error -result {liberty: the cells of one library need one set of thresholds at typ_1p20V_25C, but tc_lsdrv A_X at input 50.0%, output 50.0%, slew 37.5% to 62.5%, tc_lsdrv_b A_X at input 47.9%, output 47.9%, slew 34.2% to 61.7%}
 
 test liberty-no-thresholds {a result without thresholds fails} -setup {
     set folder [fixture_root liberty_old]

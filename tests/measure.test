@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 cd [file dirname [file dirname [file normalize [info script]]]]
 source char/measure.tcl
-puts "measure.test: swing, level and ratio checks of char/measure.tcl"
+puts "measure.test: swing, level, threshold and ratio checks of char/measure.tcl"
 
 # Limit of 1% on a 1.2 V swing, so 12 mV
 
@@ -260,5 +260,132 @@ test first-edge-ratio-negative-delay {a first edge before its input fails} -body
 test first-edge-ratio-garbled {a reference that is no number fails} -body {
     measure::first_edge_ratio 105e-12 {}
 } -returnCodes error -result {measure: reference of first edge delay is not a finite number ()}
+
+# Thresholds from levels
+#
+# The levels of iv_lsdrv_4 are 0.35 V and VDD - 0.35 V, so the slew thresholds lie at
+# 0.45 V and 0.75 V at 1.2 V, 0.426 V and 0.654 V at 1.08 V, and 0.474 V and 0.846 V at 1.32 V.
+
+test thresholds-typical {output levels at 1.2 V give 50% and 37.5% to 62.5%} -body {
+    measure::thresholds {} {0.35 0.85} 1.2 0.2 0.8
+} -result {input 50.0 output 50.0 lower 37.5 upper 62.5}
+
+test thresholds-slow {output levels at 1.08 V round to 39.4% and 60.6%} -body {
+    measure::thresholds {} {0.35 0.73} 1.08 0.2 0.8
+} -result {input 50.0 output 50.0 lower 39.4 upper 60.6}
+
+test thresholds-fast {output levels at 1.32 V round to 35.9% and 64.1%} -body {
+    measure::thresholds {} {0.35 0.97} 1.32 0.2 0.8
+} -result {input 50.0 output 50.0 lower 35.9 upper 64.1}
+
+test thresholds-rails {an arc without levels keeps 50% and 20% to 80% at every supply} -body {
+    list [measure::thresholds {} {} 1.2 0.2 0.8] [measure::thresholds {} {} 1.08 0.2 0.8] \
+        [measure::thresholds {} {} 1.32 0.2 0.8]
+} -result {{input 50.0 output 50.0 lower 20.0 upper 80.0} {input 50.0 output 50.0 lower 20.0 upper 80.0} {input 50.0 output 50.0 lower 20.0 upper 80.0}}
+
+test thresholds-input-only {input levels alone give the same set as output levels alone} -body {
+    list [measure::thresholds {0.35 0.73} {} 1.08 0.2 0.8] [measure::thresholds {} {0.35 0.73} 1.08 0.2 0.8]
+} -result {{input 50.0 output 50.0 lower 39.4 upper 60.6} {input 50.0 output 50.0 lower 39.4 upper 60.6}}
+
+test thresholds-both-equal {input and output levels that agree pass} -body {
+    measure::thresholds {0.35 0.97} {0.35 0.97} 1.32 0.2 0.8
+} -result {input 50.0 output 50.0 lower 35.9 upper 64.1}
+
+test thresholds-both-differ {input and output levels that disagree fail} -body {
+    measure::thresholds {0.35 0.85} {0.3 0.9} 1.2 0.2 0.8
+} -returnCodes error -result {measure: the input levels give 50.0%, slew 37.5% to 62.5% but the output levels give 50.0%, slew 35.0% to 65.0% of VDD}
+
+test thresholds-both-differ-swapped {the same levels on the other pins fail as well} -body {
+    measure::thresholds {0.3 0.9} {0.35 0.85} 1.2 0.2 0.8
+} -returnCodes error -result {measure: the input levels give 50.0%, slew 35.0% to 65.0% but the output levels give 50.0%, slew 37.5% to 62.5% of VDD}
+
+test thresholds-short-pair {a level pair of one value fails} -body {
+    measure::thresholds {} {0.35} 1.2 0.2 0.8
+} -returnCodes error -result {measure: the output levels are not a low and a high (0.35)}
+
+test thresholds-garbled {a level that is no number fails} -body {
+    measure::thresholds {0.35 vdd} {} 1.2 0.2 0.8
+} -returnCodes error -result {measure: input high is not a finite number (vdd)}
+
+test thresholds-no-supply {a supply of zero fails} -body {
+    measure::thresholds {} {} 0.0 0.2 0.8
+} -returnCodes error -result {measure: the supply is not positive (0.0 V)}
+
+test thresholds-shares {slew shares out of order fail} -body {
+    measure::thresholds {} {} 1.2 0.8 0.2
+} -returnCodes error -result {measure: the slew shares 0.8 and 0.2 do not lie in order between 0 and 1}
+
+# Rounding to one decimal, just each side of a half tenth
+
+test threshold-round-up {37.451% of 1.08 V is written 37.5} -body {
+    measure::threshold 0.0 1.08 0.37451 1.08
+} -result 37.5
+
+test threshold-round-down {37.449% of 1.08 V is written 37.4} -body {
+    measure::threshold 0.0 1.08 0.37449 1.08
+} -result 37.4
+
+test threshold-round-up-fast {64.051% of 1.32 V is written 64.1} -body {
+    measure::threshold 0.0 1.32 0.64051 1.32
+} -result 64.1
+
+test threshold-round-down-fast {64.049% of 1.32 V is written 64.0} -body {
+    measure::threshold 0.0 1.32 0.64049 1.32
+} -result 64.0
+
+# Resting levels against the thresholds at 1.2 V, 50% and 37.5% to 62.5%
+#
+# The middle may lie 12 mV from 0.6 V. The low level must stay under 0.45 V and the high
+# level over 0.75 V.
+
+set typical {input 50.0 output 50.0 lower 37.5 upper 62.5}
+
+test rest-middle {levels well inside every limit pass and give their middle in percent} -body {
+    format %.2f [measure::rest_thresholds X 0.2612 0.9281 $typical 1.2 0.01]
+} -result 49.55
+
+test rest-middle-above-inside {a middle 11.9 mV above the delay threshold passes} -body {
+    format %.3f [measure::rest_thresholds X 0.30 0.9238 $typical 1.2 0.01]
+} -result 50.992
+
+test rest-middle-above-past {a middle 12.1 mV above the delay threshold fails} -body {
+    measure::rest_thresholds X 0.30 0.9242 $typical 1.2 0.01
+} -returnCodes error -result {measure: the middle of the levels of X lies at 51.01% of VDD, more than 1% of VDD from its delay threshold of 50.0%}
+
+test rest-middle-below-inside {a middle 11.9 mV below the delay threshold passes} -body {
+    format %.3f [measure::rest_thresholds X 0.2762 0.90 $typical 1.2 0.01]
+} -result 49.008
+
+test rest-middle-below-past {a middle 12.1 mV below the delay threshold fails} -body {
+    measure::rest_thresholds X 0.2758 0.90 $typical 1.2 0.01
+} -returnCodes error -result {measure: the middle of the levels of X lies at 48.99% of VDD, more than 1% of VDD from its delay threshold of 50.0%}
+
+test rest-low-under-slew {a low level just under the lower slew threshold passes} -body {
+    format %.2f [measure::rest_thresholds X 0.4499 0.7599 $typical 1.2 0.01]
+} -result 50.41
+
+test rest-low-at-slew {a low level at the lower slew threshold fails} -body {
+    measure::rest_thresholds X 0.45 0.76 $typical 1.2 0.01
+} -returnCodes error -result {measure: X rests at 0.45 V low, not below its lower slew threshold of 0.45 V (37.5%)}
+
+test rest-high-over-slew {a high level just over the upper slew threshold passes} -body {
+    format %.2f [measure::rest_thresholds X 0.44 0.7501 $typical 1.2 0.01]
+} -result 49.59
+
+test rest-high-at-slew {a high level at the upper slew threshold fails} -body {
+    measure::rest_thresholds X 0.44 0.75 $typical 1.2 0.01
+} -returnCodes error -result {measure: X rests at 0.75 V high, not above its upper slew threshold of 0.75 V (62.5%)}
+
+test rest-missing-level {a level that a failed op left empty fails} -body {
+    measure::rest_thresholds X 0.2612 {} $typical 1.2 0.01
+} -returnCodes error -result {measure: high level of X is not a finite number ()}
+
+test rest-missing-threshold {thresholds without a lower value fail} -body {
+    measure::rest_thresholds X 0.2612 0.9281 {input 50.0 output 50.0 upper 62.5} 1.2 0.01
+} -returnCodes error -result {measure: the thresholds of X have no lower value (input 50.0 output 50.0 upper 62.5)}
+
+test rest-garbled-threshold {a threshold that is no number fails} -body {
+    measure::rest_thresholds X 0.2612 0.9281 {input 50.0 output 50.0 lower 37,5 upper 62.5} 1.2 0.01
+} -returnCodes error -result {measure: lower threshold of X is not a finite number (37,5)}
 
 cleanupTests

@@ -9,7 +9,7 @@ module iv_lsdrv_4 (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.2618, 0.2330);
+    (A => X) = (0.2826, 0.2504);
   endspecify
 endmodule
 `endcelldefine

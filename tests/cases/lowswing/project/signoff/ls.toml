@@ -28,4 +28,4 @@ layout = ""
 # A drawn low-swing driver
 [[cell]]
 name = "tc_lsdrv"
-levels = {X = ["0.3 * vdd", "0.7 * vdd"]}
+levels = {X = ["0.35", "vdd - 0.35"]}

@@ -18,8 +18,8 @@ temp = 125
 
 [[cell]]
 name = "tc_lsdrv"
-levels = {X = ["0.3 * vdd", "0.7 * vdd"]}
+levels = {X = ["0.35", "vdd - 0.35"]}
 
 [[cell]]
 name = "tc_lsdrv_b"
-levels = {X = ["0.3 * vdd", "0.7 * vdd"]}
+levels = {X = ["0.3", "vdd - 0.35"]}

@@ -17,7 +17,7 @@ Each cell has a `cells/CELL/cell.tcl` that sets the fields below.
 | `cell(inputs)`, `cell(outputs)` | pin names |
 | `cell(functions)` | output pin and its Liberty function, in pairs |
 | `cell(arcs)` | one dict an arc: `related`, `output`, `sense` and, for a side input, `when` |
-| `cell(slews)` | input transitions in ns, 20% to 80% |
+| `cell(slews)` | input transitions in ns, between the library's slew thresholds |
 | `cell(loads)` | output loads in pF |
 | `cell(settle)`, `cell(settle_base)` | time that each edge is followed, in ns per pF of load and in ns (default 0.5 ns) |
 
@@ -25,11 +25,11 @@ Each cell has a `cells/CELL/cell.tcl` that sets the fields below.
 
 Each grid point runs two transients, one for each input edge, and each starts from the operating
 point of the input state before its edge. The input is a straight ramp whose time between the
-library's slew thresholds is the table's slew, which is what signoff's `arcs` check drives. The
-edge is followed long enough for the output to settle, and the job fails if the output is more than
-1% of its swing from its level before or after an edge. The deck integrates by Gear with
-`trtol=1 reltol=1e-4`, because the step may grow to a hundredth of a long settling window, and
-trapezoidal steps that long ring in the source currents.
+library's slew thresholds is the table's slew, which is what signoff's `arcs` check drives for an
+input that swings from rail to rail. The edge is followed long enough for the output to settle, and
+the job fails if the output is more than 1% of its swing from its level before or after an edge.
+The deck integrates by Gear with `trtol=1 reltol=1e-4`, because the step may grow to a hundredth of
+a long settling window, and trapezoidal steps that long ring in the source currents.
 
 | figure | definition |
 |---|---|
@@ -44,29 +44,74 @@ Two hand calculations in `tests/char.test` hold these definitions. An ideal swit
 of ideal switches, a 10 fF input capacitor and a 1 Mohm resistor must give the RC delays and
 transitions, 10 fF of input capacitance and V / R of leakage, each within 2%.
 
-## Thresholds and low-swing outputs
+## Thresholds and low-swing pins
 
 The library `ivlane` uses the kit's thresholds, 50% of VDD for delay and 20% to 80% for slew. The
-library `ivlane_ls` holds the cells whose output swings between clamp levels, and a cell belongs
-there when its entry in `signoff/ivlane.toml` gives `levels` for an output. At each corner the arc
-deck measures the output's resting levels in both input states, fails if they lie outside the
-`levels` bounds, and sets the output threshold half way between them and the slew thresholds at
-20% and 80% of the swing, each rounded to a whole percent of VDD. The input threshold is the middle
-of the input's own levels. Every arc of a library must come out with the same thresholds, because a
-Liberty file has one set, and `char/liberty.tcl` fails otherwise.
+library `ivlane_ls` holds the cells with a low-swing pin, which is a pin with `levels` in the cell's
+entry of `signoff/ivlane.toml`. iv_lsdrv_4 drives its output X between them and iv_lsrcv_1 is
+driven between them at its input A, and both give `["0.35", "vdd - 0.35"]`. For an output the pair
+is the most that a 0 may be and the least that a 1 may be, and for an input it is the pair of levels
+that the input is driven at.
 
-| corner | low / high level of iv_lsdrv_4 (V) | input, output (%) | slew (%) |
-|---|---|---|---|
-| typ_1p20V_25C | 0.261 / 0.928 | 50, 50 | 33 to 66 |
-| slow_1p08V_125C | 0.199 / 0.881 | 50, 50 | 31 to 69 |
-| fast_1p32V_m40C | 0.286 / 1.031 | 50, 50 | 33 to 67 |
+The thresholds of an arc come from these expressions, evaluated at the corner's VDD, so they are
+known before any run and the deck is given them as constants. The delay thresholds of input and
+output lie at the middle of the levels, and the slew thresholds at 20% and 80% of the span between
+them. An arc with levels on neither pin keeps 50%, 20% and 80% of the rails. If input and output
+both have levels and these give different thresholds, the job fails. Every arc of a library must
+come out with the same thresholds, because a Liberty file has one set, and `char/liberty.tcl` fails
+otherwise.
 
-The levels in this table come from the arc decks of the extracted iv_lsdrv_4 in the run named
-under Run time and grid. The clamps reach their resting level on the small
-bias current of MU12 or MD12, so iv_lsdrv_4 follows each edge for 60 ns plus 250 ns per pF of
-load. Its slews stop at 0.33 ns, because a slower input edge keeps the boost on past the clamp
-level and X dips far below it (0.04 V at tt for a 7.6 ns input ramp into 0.4 pF), and takes about
-1 us to climb back.
+Each threshold is written in percent of VDD with one decimal, in the deck and in the Liberty file.
+Whole percent would move 37.5% to 38%, and a ramp re-simulated at the rounded pair would differ from
+the characterised one by about 4%.
+
+| corner | levels (V) | delay (%) | slew (%) | slew window (%) |
+|---|---|---|---|---|
+| typ_1p20V_25C | 0.35 / 0.85 | 50.0 | 37.5 to 62.5 | 25.0 |
+| slow_1p08V_125C | 0.35 / 0.73 | 50.0 | 39.4 to 60.6 | 21.2 |
+| fast_1p32V_m40C | 0.35 / 0.97 | 50.0 | 35.9 to 64.1 | 28.2 |
+
+### Resting levels of a low-swing output
+
+The thresholds no longer follow the measured swing, so the deck still measures the resting levels
+of an output with levels in both input states, with `op`, and the job fails when any of these
+holds:
+
+- a level lies outside the `levels` bounds,
+- the middle of the two levels lies more than 1% of VDD from the output's delay threshold,
+- the low level is at or above the lower slew threshold, or the high level at or below the upper
+  one.
+
+The deck skips its grid when a check fails, so that the job reports the levels rather than a failed
+measure. The arc decks of the extracted iv_lsdrv_4 measure the levels below.
+
+| corner | low / high level of iv_lsdrv_4 (V) | middle (% of VDD) |
+|---|---|---|
+| typ_1p20V_25C | 0.2611 / 0.9276 | 49.53 |
+| slow_1p08V_125C | 0.1988 / 0.8809 | 49.99 |
+| fast_1p32V_m40C | 0.2855 / 1.0306 | 49.85 |
+
+The clamps reach their resting level on the small bias current of MU12 or MD12, so iv_lsdrv_4
+follows each edge for 60 ns plus 250 ns per pF of load. Its slews stop at 0.33 ns, because a slower
+input edge keeps the boost on past the clamp level and X dips far below it (0.04 V at tt for a 7.6 ns
+input ramp into 0.4 pF), and takes about 1 us to climb back.
+
+### Slews seen by kit cells
+
+OpenSTA converts a slew from `ivlane_ls` into the kit's 20% to 80% by the ratio of the two windows,
+so it multiplies it by 2.4 at typ_1p20V_25C, 2.8 at slow_1p08V_125C and 2.1 at fast_1p32V_m40C. A real
+edge is steeper in its middle than over 20% to 80%, so the converted slew is short. In a design
+probe the converted slew of sg13g2_inv_1 into 20 fF read 10.7% (fall) and 11.0% (rise) under the
+simulated one, against 8.8% and 9.9% with the earlier thresholds from the measured swing. You should
+allow for this bias when you time a kit cell that is driven from `ivlane_ls`.
+
+### Inputs with levels in signoff
+
+Signoff's `arcs` check places the library's slew thresholds of an input with levels at those shares
+of the input's own levels rather than of VDD. Its ramp for iv_lsrcv_1 is therefore 2.4 times as long
+as the characterised one at typ_1p20V_25C (0.8 ns against 0.33 ns for a 0.2 ns slew), and the delays
+that it simulates are longer than the tables. Arcs of cells whose inputs swing from rail to rail,
+iv_lsdrv_4 among them, are ramped alike by both.
 
 ## Views
 
