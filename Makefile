@@ -40,7 +40,7 @@ define timed
 endef
 
 .PHONY: all test unit views layouts layouts-check template-check extract char signoff \
-	update-views block study datasheets pending clean
+	update-views block study datasheets pending clean lowswing-check
 
 all: views extract char block signoff study datasheets
 
@@ -104,7 +104,7 @@ signoff:
 	signoff run $(CONFIG)
 
 # Characterisation, one ngspice run a job
-char: $(LIBERTY) $(VERILOG)
+char: $(LIBERTY) $(VERILOG) lowswing-check
 
 build/char/%/result.tcl: build/extracted/$$(word 2,$$(subst /, ,$$*)).spice cells/$$(word 2,$$(subst /, ,$$*))/cell.tcl $(CHAR_CODE) $(CONFIG)
 	tclsh char/char.tcl job $*
@@ -114,6 +114,19 @@ build/views/$(1)_$(2).lib: $$(filter build/char/$(2)/%,$$(RESULTS)) char/liberty
 	tclsh char/liberty.tcl $(1) $(2) $$@
 endef
 $(foreach library,$(LIBRARIES),$(foreach corner,$(CORNERS),$(eval $(call liberty_rule,$(library),$(corner)))))
+
+# Re-simulate the tables of each arc from a low-swing input at the characterised ramp. Signoff's
+# arcs check ramps such an input to other voltages, so its items for these cells are pending.
+LOWSWING_CELLS := iv_lsrcv_1
+LOWSWING_LIBERTY := $(CORNERS:%=build/views/ivlane_ls_%.lib)
+
+lowswing-check: $(LOWSWING_LIBERTY) $(LOWSWING_CELLS:%=build/extracted/%.spice) char/lowswing_check.tcl
+	@for corner in $(CORNERS); do \
+		for cell in $(LOWSWING_CELLS); do \
+			tclsh char/lowswing_check.tcl -config $(CONFIG) build/views/ivlane_ls_$$corner.lib $$cell \
+				build/extracted/$$cell.spice $$corner || exit 1; \
+		done; \
+	done
 
 build/views/%.v: cells/$$*/$$*.v char/verilog.tcl $(filter %_$(TYPICAL).lib,$(LIBERTY))
 	tclsh char/verilog.tcl $* $@ $(filter %_$(TYPICAL).lib,$(LIBERTY))
@@ -158,7 +171,7 @@ $(BLOCK_RESULTS)/6_final.odb: $(wildcard block/*) $(GDS) $(LEF) $(LIBERTY)
 		SLOW_LIBS="$(call block_libs,slow_1p08V_125C)" FAST_LIBS="$(call block_libs,fast_1p32V_m40C)" \
 		openroad -no_splash -no_init -threads 1 -exit block/timing.tcl > $(BLOCK_WORK)/timing.txt 2>&1 \
 		|| { cat $(BLOCK_WORK)/timing.txt; echo "block: the timing report failed"; exit 1; }
-	@grep '^timing: .* setup' $(BLOCK_WORK)/timing.txt
+	@grep -E '^(timing: .* setup|lane: )' $(BLOCK_WORK)/timing.txt
 	@grep 'detailed route wire length' $(BLOCK_WORK)/timing.txt | sed 's/^.*Net /block: /'
 
 # Studies, outside CI

@@ -42,23 +42,19 @@ let lane1_vdd = v(vdd)
 let lane1_vss = v(vss)
 let lane1_n1 = v(xdut1.n1)
 let lane1_n2 = v(xdut1.n2)
-let lane1_n3 = v(xdut1.n3)
 let lane1_nb = v(xdut1.nb)
 let lane1_out = v(xdut1.out)
-let lane1_vddl = v(xdut1.vddl)
 let lane2_x = v(x2)
 let lane2_a = v(w2)
 let lane2_vdd = v(vdd)
 let lane2_vss = v(vss)
 let lane2_n1 = v(xdut2.n1)
 let lane2_n2 = v(xdut2.n2)
-let lane2_n3 = v(xdut2.n3)
 let lane2_nb = v(xdut2.nb)
 let lane2_out = v(xdut2.out)
-let lane2_vddl = v(xdut2.vddl)
 set wr_singlescale
 set wr_vecnames
-wrdata stress.txt lane1_x lane1_a lane1_vdd lane1_vss lane1_n1 lane1_n2 lane1_n3 lane1_nb lane1_out lane1_vddl lane2_x lane2_a lane2_vdd lane2_vss lane2_n1 lane2_n2 lane2_n3 lane2_nb lane2_out lane2_vddl
+wrdata stress.txt lane1_x lane1_a lane1_vdd lane1_vss lane1_n1 lane1_n2 lane1_nb lane1_out lane2_x lane2_a lane2_vdd lane2_vss lane2_n1 lane2_n2 lane2_nb lane2_out
 .endc
 
 .end

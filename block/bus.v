@@ -1,19 +1,20 @@
 // Bus block
 
-// The eight lanes start at launching flip-flops at the left edge of the core. Each flip-flop
-// drives an iv_lsdrv_4, whose low-swing lane net crosses the core to an output port on the far
-// edge. The lanes get their iv_lsrcv_1 and capturing flip-flops once the receiver is drawn, and
-// until then no lane ends at a full-swing input.
+// Each lane runs from a launching flip-flop and an iv_lsdrv_4 at the left edge of the core,
+// across the core on its low-swing net, to an iv_lsrcv_1 and a capturing flip-flop at the
+// right edge. The receiver's A is the only load on a lane.
 module bus (
     input  wire       clk,
     input  wire       rst_n,
     input  wire [7:0] d,
     input  wire       d_full,
-    output wire [7:0] lane,
+    output wire [7:0] q,
     output wire       q_full
 );
 
     wire [7:0] launch;
+    wire [7:0] lane;
+    wire [7:0] received;
     wire       full_launch;
     wire       full_line;
 
@@ -36,6 +37,26 @@ module bus (
     iv_lsdrv_4 driver_5 (.A(launch[5]), .X(lane[5]));
     iv_lsdrv_4 driver_6 (.A(launch[6]), .X(lane[6]));
     iv_lsdrv_4 driver_7 (.A(launch[7]), .X(lane[7]));
+
+    // low-swing receivers
+    iv_lsrcv_1 receiver_0 (.A(lane[0]), .X(received[0]));
+    iv_lsrcv_1 receiver_1 (.A(lane[1]), .X(received[1]));
+    iv_lsrcv_1 receiver_2 (.A(lane[2]), .X(received[2]));
+    iv_lsrcv_1 receiver_3 (.A(lane[3]), .X(received[3]));
+    iv_lsrcv_1 receiver_4 (.A(lane[4]), .X(received[4]));
+    iv_lsrcv_1 receiver_5 (.A(lane[5]), .X(received[5]));
+    iv_lsrcv_1 receiver_6 (.A(lane[6]), .X(received[6]));
+    iv_lsrcv_1 receiver_7 (.A(lane[7]), .X(received[7]));
+
+    // capturing flip-flops
+    sg13g2_dfrbpq_1 capture_0 (.CLK(clk), .RESET_B(rst_n), .D(received[0]), .Q(q[0]));
+    sg13g2_dfrbpq_1 capture_1 (.CLK(clk), .RESET_B(rst_n), .D(received[1]), .Q(q[1]));
+    sg13g2_dfrbpq_1 capture_2 (.CLK(clk), .RESET_B(rst_n), .D(received[2]), .Q(q[2]));
+    sg13g2_dfrbpq_1 capture_3 (.CLK(clk), .RESET_B(rst_n), .D(received[3]), .Q(q[3]));
+    sg13g2_dfrbpq_1 capture_4 (.CLK(clk), .RESET_B(rst_n), .D(received[4]), .Q(q[4]));
+    sg13g2_dfrbpq_1 capture_5 (.CLK(clk), .RESET_B(rst_n), .D(received[5]), .Q(q[5]));
+    sg13g2_dfrbpq_1 capture_6 (.CLK(clk), .RESET_B(rst_n), .D(received[6]), .Q(q[6]));
+    sg13g2_dfrbpq_1 capture_7 (.CLK(clk), .RESET_B(rst_n), .D(received[7]), .Q(q[7]));
 
     // full-swing line driven by iv_buf_24
     sg13g2_dfrbpq_1 launch_full (.CLK(clk), .RESET_B(rst_n), .D(d_full), .Q(full_launch));

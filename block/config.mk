@@ -23,8 +23,8 @@ export ADDITIONAL_FAST_LIBS = $(wildcard $(PROJECT_DIR)/build/views/ivlane*_fast
 # The platform reads only its typical list unless CORNERS names the others
 export CORNERS = typ slow fast
 
-# Buffer the input ports only, because an output buffer would put a full-swing kit input on
-# each low-swing lane net
+# Buffer the input ports only. Each q port is driven straight by its flip-flop, and no lane
+# net reaches a port.
 export BUFFER_PORTS_ARGS = -inputs
 
 # Keep every ivlane cell out of the resizer and the clock-tree builder

@@ -4,6 +4,6 @@ create_clock -name clk -period 2.0 [get_ports clk]
 set_clock_uncertainty 0.05 [get_clocks clk]
 
 set_input_delay 0.4 -clock clk [get_ports {rst_n d[*] d_full}]
-set_output_delay 0.4 -clock clk [get_ports {lane[*] q_full}]
-set_load 0.01 [get_ports {lane[*] q_full}]
+set_output_delay 0.4 -clock clk [get_ports {q[*] q_full}]
+set_load 0.01 [get_ports {q[*] q_full}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {rst_n d[*] d_full}]

@@ -59,9 +59,9 @@ finding today, or the later step that will, by its subject.
      - S5 bounds each junction's forward bias at 0.3 V and runs at 1.32 V and both temperature
        extremes. A PMOS lifted above VDD goes into its own NWell.
      - For iv_lsrcv_1, the rows ``stress_lsrcv_*_junction`` (``benches/lsrcv_stress.sp`` with
-       ``benches/stress.tcl``), one per device on node 1, node 2 or Vddl, at 1.32 V, -40 C and
-       125 C at every corner. The schematic meets them (figures in ``doc/study/iv_lsrcv_1.md``),
-       and they bind on the extracted netlist from the layout step. Revision 3 replaced the own
+       ``benches/stress.tcl``), one per device on node 1 or node 2, at 1.32 V, -40 C and 125 C at
+       every corner. They bind on the extracted netlist and are met, the largest forward bias
+       0.17 V on MU0 and MU1 at ff (``doc/study/iv_lsrcv_1.md``). Revision 3 replaced the own
        NWell by this bound (C3). iv_bsdrv_4 adds its rows with its cell, and
        ``todo:spec_stress`` stands in ``signoff/pending`` until then.
    * - R7
@@ -114,7 +114,7 @@ finding today, or the later step that will, by its subject.
      - The junction rows of S5 decide whether the island is needed. If it is, the cell grows.
      - No island. MU0 and MU1 sit in the row's NWell at VDD (``cells/iv_lsrcv_1/iv_lsrcv_1.cdl``),
        and the junction rows ``stress_lsrcv_mu0_junction`` and ``stress_lsrcv_mu1_junction``
-       hold their diffusions within VDD + 0.3 V, met on the schematic. ``tech/check_template.py``
+       hold their diffusions within VDD + 0.3 V on the extracted netlist at every corner. ``tech/check_template.py``
        fails any NWell island or ThickGateOx region that reaches a side edge
        (``tests/test_template.py``).
 
@@ -156,7 +156,7 @@ or ``signoff/pending`` until its cell closes it.
      - iv_lsrcv_1 must have a static path that holds X in both states. Rows ``lsrcv_hold_low``
        and ``lsrcv_hold_high`` hold A at each low-swing level for 100 us before one edge.
      - Rows ``lsrcv_hold_low`` and ``lsrcv_hold_high`` (``benches/lsrcv_hold.sp``, through 1 mm
-       and with no wire), met by the schematic at every corner and pending for the layout.
+       and with no wire), met on the extracted netlist at every corner.
    * - C3
      - Two iv_lsrcv_1 stacked in rows that share a VSS rail leave an NWell island 0.69 um of
        height between NW.b1 (1.8 um) to the row above (its NWell starts at 3.39 um) and to the
@@ -196,8 +196,7 @@ Revision 3 answers the three cases of the second review as follows. The rows it 
        Row S12 holds A at each low-swing level for 100 us at every corner before the next edge.
      - The keeper MU8 of ``cells/iv_lsrcv_1/iv_lsrcv_1.cdl`` holds node 2 at VDD while A holds
        a 1, and M5 holds node 2 at the line's level while A holds a 0. Rows ``lsrcv_hold_low``
-       and ``lsrcv_hold_high`` are met on the schematic at every corner and bind on the extracted
-       netlist from the layout step. A design probe without MU8 still met S12, because MD3
+       and ``lsrcv_hold_high`` bind on the extracted netlist and are met at every corner. A design probe without MU8 still met S12, because MD3
        outweighs MU4 once node 2 has fallen to the line's level, so MU8 only removes that
        through-current (``doc/study/iv_lsrcv_1.md``).
    * - C3
@@ -206,8 +205,8 @@ Revision 3 answers the three cases of the second review as follows. The rows it 
        stress point. A circuit that cannot meet that bound keeps its stress rows pending with
        the measured figures, and a two-row cell would get its own design review before it is
        drawn. The same bound replaces the own NWell of R6 and the wider cell of R13.
-     - The junction rows of S5: ``stress_lsrcv_*_junction`` for iv_lsrcv_1, met on the schematic,
-       and those of iv_bsdrv_4 with its cell (``todo:spec_stress``). ``tech/check_template.py``
+     - The junction rows of S5: ``stress_lsrcv_*_junction`` for iv_lsrcv_1, met on the extracted
+       netlist, and those of iv_bsdrv_4 with its cell (``todo:spec_stress``). ``tech/check_template.py``
        fails any NWell island or ThickGateOx region that reaches a side edge.
 
 Review of revision 3
@@ -240,8 +239,8 @@ capacitor. Its three cases are below, with the fix now in the plan.
        VDD - Vtn before the boost, so the boosted level no longer follows the line's step.
        Row ``lsrcv_boost`` (``benches/lsrcv_boost.sp``, through 1 mm and with no wire) binds the
        lower edge at tt and ss, and the junction rows of MU0, MU1 and MU8 bind the upper edge at
-       every stress point. Both are met on the schematic, ``doc/study/iv_lsrcv_1.md`` gives the
-       figures, and the layout step repeats both on the extracted netlist.
+       every stress point. Both bind on the extracted netlist and are met, and
+       ``doc/study/iv_lsrcv_1.md`` gives the figures beside the schematic's.
    * - R15
      - signoff's ``at`` sets only temperature, vdd and load, so the stress rows saw only the tt
        and ss models. At ff, 125 C and 1.32 V the clamped line steps 0.944 V, which closes the
@@ -330,9 +329,8 @@ was proposed: node 1 precharged to VDD with Cb on node 1 and MU1 gated by out, V
 node-3 inverter removed, and the thresholds of ivlane_ls taken from the ``levels`` expressions
 (delay at 50% of VDD, slew at 20% and 80% of the span between the levels). A fresh reviewer, given
 the requirements, the plan and the proposal, found the cases below with ngspice probes of its own
-(receiver sizes of its own choosing, so R21 and R22 rest on trends). None of the change is made
-yet. The findings stand as open items of the iv_lsrcv_1 layout step, under
-``todo:lsrcv_layout`` and ``todo:lsrcv_library`` in ``signoff/pending``.
+(receiver sizes of its own choosing, so R21 and R22 rest on trends). The change is made, and the
+last column says how each finding was answered.
 
 .. list-table::
    :header-rows: 1
@@ -351,7 +349,10 @@ yet. The findings stand as open items of the iv_lsrcv_1 layout step, under
      - Keep the thresholds from the levels, and have characterisation measure the swing of
        iv_lsdrv_4 at each corner and fail when its middle lies more than 1% of VDD from the delay
        threshold or a measured level lies inside a slew threshold.
-     - Open, with the library change.
+     - ``char/char.tcl`` measures the resting levels of iv_lsdrv_4 in every arc deck and fails
+       when their middle lies more than 1% of VDD from the delay threshold or a level lies inside
+       a slew threshold (``measure::rest_thresholds``, tested in ``tests/measure.test``). The
+       middle reads 49.53%, 49.99% and 49.85% of VDD at tt, ss and ff (``doc/characterisation.md``).
    * - R21
      - With node 1 precharged to VDD the upper edge is met only through wiring: with Cb of 3 by
        0.3 um at ff, -40 C and 1.32 V, node 1 peaks 0.343, 0.241, 0.165 and 0.113 V above VDD with
@@ -361,7 +362,13 @@ yet. The findings stand as open items of the iv_lsrcv_1 layout step, under
      - Size Cb on the schematic with no added wiring, which only lowers the overshoot, and show the
        lower edge with the largest expected wiring (for example 12 fF, 1.5 times the first
        layout's). Extraction then confirms both edges.
-     - Open, with the circuit change.
+     - Cb is 1.8 um in three fingers. On the schematic with no added wiring the junctions of the
+       stress rows reach at most 0.21 V (ff, -40 C, 1.32 V) and node 2 ends 0.06 V above VDD at
+       tt and ss. With 6 fF added on node 2 and 2 fF on node 1, three times the layout's wiring,
+       node 2 ends 0.095 V below VDD at ss, so the lower edge was shown with 6 fF rather than
+       12 fF. The layout carries 1.8 fF on node 2 and 1.0 fF on node 1, and every S5 row and
+       ``lsrcv_boost`` bind on its extracted netlist (``doc/study/iv_lsrcv_1.md``). MU1's gate
+       stress is held by ``stress_lsrcv_mu1`` (1.52 V at most after extraction).
    * - R22
      - In the proposed arrangement MU0, MU1 and MU8 bring node 2 to VDD without Cb (0.004 V below
        VDD at ss with Cb removed), so the untimed ``lsrcv_boost``, S4 and S12 all pass a missing
@@ -370,35 +377,46 @@ yet. The findings stand as open items of the iv_lsrcv_1 layout step, under
      - high
      - Bound node 2 at a stated delay after nb crosses half of VDD, chosen so that the schematic
        without Cb fails, and add a fault that cuts the gate of Cb.
-     - Open, with the circuit change. In the committed schematic (node 1 from Vddl) a missing Cb
-       fails ``lsrcv_boost`` by 0.36 V to 0.40 V (design probe).
+     - No timed row was needed at these sizes. The keeper MU8 (0.15 by 2 um) is weaker than the
+       reviewer's, and without Cb node 2 ends the half-cycle 0.31 V (tt) and 0.33 V (ss) below
+       VDD on the schematic, 0.27 V and 0.29 V with Cb's gate floating, so the untimed
+       ``lsrcv_boost`` fails a missing Cb. The fault ``lsrcv_cb_gate`` cuts Cb's gate from node 1
+       in the layout and must fail ``lsrcv_boost`` (0.255 V at tt and 0.284 V at ss in a scratch
+       run).
    * - R23
      - With MU1 gated by out, node 1 joins node 2 as soon as out starts to fall, which feeds noise
        back: the least failing amplitude at tt falls from 0.249, 0.179 and 0.159 V to 0.232, 0.166
        and 0.149 V at 400 ps, 1 ns and 2 ns.
      - low
      - Run the noise-immunity study for both gate choices before choosing.
-     - Open, with the circuit change.
+     - Open. MU1 is gated by out, and the node-3 inverter is gone, without the noise study of
+       both choices. The study stands under ``todo:study_noise`` in ``signoff/pending``.
    * - R24
      - A 25% slew window (22% at ss) makes OpenSTA scale slews by 2.4 (2.7) into the kit's 20% to
        80%, and the scaled slew of sg13g2_inv_1 into 20 fF reads 10.7% (fall) and 11.0% (rise)
        under the simulated one, against 8.8% and 9.9% with the present window.
      - low
      - State the bias in the datasheet.
-     - Open, with the library change.
+     - ``doc/characterisation.md`` states it ("Slews seen by kit cells"). With one decimal the
+       window at ss is 21.2%, so the factor there is 2.8. No datasheet exists yet
+       (``todo:datasheets``).
    * - R25
      - At 1.2 V the proposed 37.5% and 62.5% round to 38% and 62% (or 63%), and measuring at one
        pair and re-simulating at another differs by about 4% on a linear ramp.
      - low
      - Write the percentages with one decimal, and have characterisation read them from the
        written Liberty.
-     - Open, with the library change.
+     - The decks and the Liberty carry one decimal (37.5% and 62.5% at tt, 39.4% and 60.6% at
+       ss, 35.9% and 64.1% at ff). The decks take the thresholds from the ``levels``
+       expressions, the same source the Liberty writer uses, rather than from the written file,
+       and ``char/liberty.tcl`` fails when the cells of one library disagree.
    * - R26
      - The proposal calls the node-3 inverter XIN0, a name the plan gives the thesis's source
        driver, and drops Vddl and M2 without recording the departure from the thesis.
      - low
      - Rename the inverter, and note the departure from section 4.2 of the thesis in the CDL.
-     - Open, with the circuit change.
+     - The node-3 inverter is gone with MU1 gated by out, and the CDL lists each departure from
+       section 4.2 with its reason.
 
 The reviewer found sound: the diagnosis of both faults, the threshold arithmetic at all three
 supplies, delay thresholds at 50% of VDD (the kit's), and a boost fed from nb, which does not

@@ -42,6 +42,18 @@ library (ivlane_ls_typ_1p20V_25C) {
     index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
     index_2 ("0.02, 0.09, 0.4, 1.6, 6");
   }
+  lu_table_template (table_iv_lsrcv_1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
+    index_2 ("0.002, 0.005, 0.012, 0.025, 0.05");
+  }
+  power_lut_template (energy_iv_lsrcv_1) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
+    index_2 ("0.002, 0.005, 0.012, 0.025, 0.05");
+  }
   cell (iv_lsdrv_4) {
     area : 351.994;
     cell_leakage_power : 1.88408e+06;
@@ -73,33 +85,33 @@ library (ivlane_ls_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.177549, 0.184467, 0.206004, 0.253207, 0.352569", \
-            "0.210252, 0.217207, 0.238757, 0.285987, 0.38519", \
-            "0.25347, 0.26078, 0.282585, 0.329724, 0.429007", \
-            "0.3061, 0.313879, 0.335174, 0.382481, 0.481336", \
-            "0.336163, 0.34426, 0.3653, 0.41156, 0.5098" \
+            "0.17755, 0.184468, 0.206004, 0.253207, 0.352567", \
+            "0.210253, 0.217208, 0.238757, 0.285987, 0.385189", \
+            "0.253471, 0.26078, 0.282586, 0.329724, 0.429005", \
+            "0.3061, 0.31388, 0.335175, 0.38248, 0.481335", \
+            "0.336164, 0.34426, 0.3653, 0.41156, 0.5098" \
           );
         }
         rise_transition (table_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.031432, 0.034188, 0.043565, 0.066888, 0.135133", \
-            "0.031026, 0.033805, 0.043313, 0.066806, 0.135021", \
-            "0.030452, 0.033076, 0.042612, 0.066178, 0.134715", \
-            "0.02943, 0.031879, 0.041244, 0.065334, 0.134358", \
-            "0.029193, 0.031437, 0.04004, 0.0636, 0.13336" \
+            "0.031432, 0.034188, 0.043566, 0.066889, 0.135133", \
+            "0.031027, 0.033805, 0.043313, 0.066807, 0.135021", \
+            "0.030451, 0.033077, 0.042613, 0.066177, 0.134716", \
+            "0.02943, 0.031879, 0.041245, 0.065335, 0.134358", \
+            "0.029202, 0.031441, 0.04004, 0.0636, 0.13337" \
           );
         }
         cell_fall (table_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.160757, 0.166181, 0.18399, 0.225058, 0.318497", \
-            "0.189609, 0.195248, 0.2129, 0.253849, 0.347141", \
-            "0.226386, 0.232164, 0.250365, 0.291323, 0.384466", \
-            "0.272543, 0.279006, 0.29772, 0.338714, 0.431338", \
-            "0.300278, 0.306464, 0.325203, 0.36604, 0.4589" \
+            "0.160758, 0.166182, 0.18399, 0.225057, 0.318495", \
+            "0.18961, 0.195249, 0.2129, 0.253848, 0.347139", \
+            "0.226387, 0.232165, 0.250365, 0.291322, 0.384464", \
+            "0.272544, 0.279006, 0.29772, 0.338713, 0.431335", \
+            "0.300279, 0.306465, 0.325203, 0.36604, 0.4589" \
           );
         }
         fall_transition (table_iv_lsdrv_4) {
@@ -107,10 +119,10 @@ library (ivlane_ls_typ_1p20V_25C) {
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
             "0.025231, 0.027755, 0.036413, 0.059323, 0.130907", \
-            "0.024763, 0.027286, 0.036029, 0.059089, 0.130586", \
-            "0.024193, 0.026657, 0.035408, 0.058557, 0.130665", \
-            "0.023254, 0.025777, 0.034566, 0.058241, 0.130004", \
-            "0.022803, 0.025178, 0.033829, 0.057714, 0.12992" \
+            "0.024765, 0.027286, 0.036029, 0.059089, 0.130587", \
+            "0.024193, 0.026657, 0.035409, 0.058558, 0.130665", \
+            "0.023254, 0.025778, 0.034566, 0.058242, 0.130005", \
+            "0.022804, 0.025179, 0.033829, 0.057715, 0.12992" \
           );
         }
       }
@@ -120,22 +132,121 @@ library (ivlane_ls_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.387499, 0.390835, 0.405504, 0.437997, 0.505369", \
-            "0.390632, 0.394581, 0.410196, 0.442664, 0.509959", \
-            "0.403196, 0.407786, 0.424763, 0.458276, 0.526459", \
+            "0.387499, 0.390836, 0.405504, 0.437997, 0.505369", \
+            "0.390633, 0.394581, 0.410196, 0.442664, 0.509959", \
+            "0.403196, 0.407782, 0.424763, 0.458276, 0.526459", \
             "0.409425, 0.417063, 0.439114, 0.470983, 0.53457", \
-            "0.398038, 0.40795, 0.431541, 0.470742, 0.542224" \
+            "0.398038, 0.407935, 0.431541, 0.470742, 0.54214" \
           );
         }
         fall_power (energy_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.419752, 0.422065, 0.432244, 0.448918, 0.500284", \
-            "0.424349, 0.427593, 0.438506, 0.455548, 0.507087", \
-            "0.435327, 0.439438, 0.45194, 0.469462, 0.521188", \
-            "0.446097, 0.452754, 0.468, 0.487152, 0.539637", \
-            "0.449777, 0.458131, 0.474953, 0.495554, 0.548111" \
+            "0.419752, 0.422066, 0.432245, 0.448919, 0.500284", \
+            "0.42435, 0.427593, 0.438508, 0.455549, 0.507087", \
+            "0.435327, 0.439438, 0.451942, 0.469463, 0.521188", \
+            "0.446097, 0.452754, 0.468001, 0.487154, 0.539637", \
+            "0.449777, 0.458131, 0.474953, 0.495555, 0.548123" \
+          );
+        }
+      }
+    }
+  }
+  cell (iv_lsrcv_1) {
+    area : 38.1024;
+    cell_leakage_power : 395547;
+    leakage_power () {
+      value : 742313;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 48781.1;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0321298;
+      rise_capacitance : 0.0152337;
+      fall_capacitance : 0.0321298;
+      max_transition : 0.4;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.05;
+      min_capacitance : 0.002;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (table_iv_lsrcv_1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
+          index_2 ("0.002, 0.005, 0.012, 0.025, 0.05");
+          values ( \
+            "0.0802627, 0.0919913, 0.11491, 0.153621, 0.223732", \
+            "0.0908383, 0.102633, 0.125401, 0.164153, 0.234401", \
+            "0.110773, 0.122312, 0.144772, 0.183472, 0.253979", \
+            "0.144332, 0.157673, 0.181063, 0.21943, 0.289351", \
+            "0.182652, 0.199987, 0.228276, 0.269321, 0.339156" \
+          );
+        }
+        rise_transition (table_iv_lsrcv_1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
+          index_2 ("0.002, 0.005, 0.012, 0.025, 0.05");
+          values ( \
+            "0.0103278, 0.014289, 0.024696, 0.044569, 0.082773", \
+            "0.010304, 0.014299, 0.024694, 0.04451, 0.082492", \
+            "0.010361, 0.014388, 0.024704, 0.044473, 0.082726", \
+            "0.013253, 0.016135, 0.025147, 0.044573, 0.082503", \
+            "0.017655, 0.020895, 0.029254, 0.046143, 0.082831" \
+          );
+        }
+        cell_fall (table_iv_lsrcv_1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
+          index_2 ("0.002, 0.005, 0.012, 0.025, 0.05");
+          values ( \
+            "0.148014, 0.160531, 0.182307, 0.215145, 0.271562", \
+            "0.159222, 0.17177, 0.193888, 0.226477, 0.282972", \
+            "0.179432, 0.191741, 0.213264, 0.246005, 0.302424", \
+            "0.219563, 0.231805, 0.253382, 0.285513, 0.341143", \
+            "0.287948, 0.302165, 0.325758, 0.359012, 0.414983" \
+          );
+        }
+        fall_transition (table_iv_lsrcv_1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
+          index_2 ("0.002, 0.005, 0.012, 0.025, 0.05");
+          values ( \
+            "0.011468, 0.014695, 0.022068, 0.035328, 0.06443", \
+            "0.011484, 0.014729, 0.022118, 0.035369, 0.064432", \
+            "0.011371, 0.014684, 0.022127, 0.035336, 0.064271", \
+            "0.011739, 0.014744, 0.022088, 0.03531, 0.064423", \
+            "0.014134, 0.017081, 0.02352, 0.035831, 0.064485" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_iv_lsrcv_1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
+          index_2 ("0.002, 0.005, 0.012, 0.025, 0.05");
+          values ( \
+            "0.0185608, 0.0186912, 0.0187506, 0.0186954, 0.0186049", \
+            "0.0185899, 0.0186501, 0.01878, 0.0187496, 0.0185311", \
+            "0.0190742, 0.0190986, 0.019153, 0.019149, 0.0190802", \
+            "0.0204156, 0.0204002, 0.0204154, 0.0203299, 0.0202261", \
+            "0.0233012, 0.0232687, 0.023242, 0.0231646, 0.0230286" \
+          );
+        }
+        fall_power (energy_iv_lsrcv_1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4");
+          index_2 ("0.002, 0.005, 0.012, 0.025, 0.05");
+          values ( \
+            "0.0342831, 0.0342993, 0.0345156, 0.0347231, 0.034687", \
+            "0.0338193, 0.0338527, 0.0340922, 0.0342801, 0.0342915", \
+            "0.0335749, 0.0335644, 0.0337251, 0.0339426, 0.0339783", \
+            "0.0334111, 0.0334291, 0.0335981, 0.0337215, 0.033711", \
+            "0.0337919, 0.0338238, 0.0339206, 0.0340671, 0.0340491" \
           );
         }
       }

@@ -43,16 +43,25 @@ set held_states {low high}
 # whose node 2 is probed.
 set cells {
     rcv iv_lsrcv_1_schematic {iv_lsrcv_1 (schematic)}
+    rcvx iv_lsrcv_1 {iv_lsrcv_1 (extracted)}
     bufs sg13g2_buf_1_schematic {sg13g2_buf_1 (schematic)}
     buf sg13g2_buf_1 {sg13g2_buf_1 (extracted)}
 }
 set receiver iv_lsrcv_1_schematic
 set driver sg13g2_inv_4
 set line_driver iv_lsdrv_4
+set extracted_folder build/extracted
 
 # Name the sign-off benches and their rows
 set stress_bench lsrcv_stress
 set spec_benches {lsrcv_restore lsrcv_hold lsrcv_boost}
+
+# Give each sign-off run its options and the netlist column of its values.csv. signoff writes
+# layout there for a run on the extracted netlist.
+set signoff_runs {
+    schematic {options --schematic netlist schematic}
+    extracted {options {} netlist layout}
+}
 
 # List the lanes, one for each cell and load
 proc lanes {} {
@@ -498,8 +507,8 @@ proc schematic_devices {cdl cell} {
 #
 # A missing file, a header without the row, where and value columns, a line that does not
 # split into the header's columns, a value that is no finite number, a row given twice at a
-# point or a value from other than the schematic fails.
-proc read_values {path} {
+# point or a value from another netlist than the expected one (schematic or layout) fails.
+proc read_values {path netlist} {
     if {![file exists $path]} {
         error "$path is missing"
     }
@@ -533,9 +542,9 @@ proc read_values {path} {
         if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
             error "$path line $number: the value '$value' of $row is not a number"
         }
-        if {[lindex $fields $index(netlist)] ne "schematic"} {
+        if {[lindex $fields $index(netlist)] ne $netlist} {
             error "$path line $number: $row is from the [lindex $fields $index(netlist)]\
-                netlist, not the schematic"
+                netlist, not the $netlist"
         }
         if {[dict exists $values $row $point]} {
             error "$path gives $row twice at $point"
@@ -847,59 +856,124 @@ proc window_tables {corner_figures diffusion corners vdds junction_limit} {
     }
     set low [report::table $columns $rows]
 
-    set columns {{"stress point" left} {"highest PMOS diffusion over VDD (V)" right}
-        {device left} {"limit (V)" right} {status left}}
+    set runs [dict keys $diffusion]
+    set columns {{"stress point" left}}
+    foreach run $runs {
+        lappend columns [list "highest PMOS diffusion over VDD, $run (V)" right] {device left}
+    }
+    lappend columns {"limit (V)" right} {status left}
     set rows {}
-    dict for {point figure} $diffusion {
-        lappend rows [list [point_label $point $corners] [format %.4f [dict get $figure value]] \
-            [dict get $figure device] $junction_limit \
-            [limit_status [dict get $figure value] $junction_limit max]]
+    dict for {point figure} [dict get $diffusion [lindex $runs 0]] {
+        set row [list [point_label $point $corners]]
+        set missed {}
+        foreach run $runs {
+            if {![dict exists $diffusion $run $point]} {
+                error "the $run run has no PMOS diffusion figure at $point"
+            }
+            set figure [dict get $diffusion $run $point]
+            lappend row [format %.4f [dict get $figure value]] [dict get $figure device]
+            if {[limit_status [dict get $figure value] $junction_limit max] eq "missed"} {
+                lappend missed $run
+            }
+        }
+        lappend row $junction_limit [missed_text $missed]
+        lappend rows $row
     }
     return [list $low [report::table $columns $rows]]
 }
 
-# Write the stress table, a row for each device
+# Say met, or name what missed
+proc missed_text {missed} {
+    if {[llength $missed] == 0} {
+        return met
+    }
+    return "missed ([join $missed { and }])"
+}
+
+# Check that every run gives the same names, in any order
+proc same_names {found what} {
+    set runs [dict keys $found]
+    set first [lsort [dict get $found [lindex $runs 0]]]
+    foreach run [lrange $runs 1 end] {
+        if {[lsort [dict get $found $run]] ne $first} {
+            error "the [lindex $runs 0] run gives the $what [join $first {, }] and the $run run\
+                [join [lsort [dict get $found $run]] {, }]"
+        }
+    }
+}
+
+# Write the stress table, a row for each device with the runs side by side
 proc stress_table {devices corners} {
-    set columns {{device left} {"largest terminal voltage (V)" right} {at left} {"limit (V)" right}
-        {"largest junction forward bias (V)" right} {at left} {"limit (V)" right} {status left}}
+    set runs [dict keys $devices]
+    same_names [dict map {run figures} $devices {dict keys $figures}] devices
+    set columns {{device left}}
+    foreach heading {"largest terminal voltage" "largest junction forward bias"} {
+        foreach run $runs {
+            lappend columns [list "$heading, $run (V)" right] {at left}
+        }
+        lappend columns {"limit (V)" right}
+    }
+    lappend columns {status left}
     set rows {}
-    dict for {device kinds} $devices {
+    foreach device [dict keys [dict get $devices [lindex $runs 0]]] {
         set row [list $device]
         set missed {}
         foreach kind {terminal junction} {
-            set figure [dict get $kinds $kind]
-            lappend row [format %.4f [dict get $figure value]] \
-                [point_label [dict get $figure point] $corners] [dict get $figure limit]
-            if {[dict get $figure status] eq "missed"} {
-                lappend missed $kind
+            foreach run $runs {
+                set figure [dict get $devices $run $device $kind]
+                lappend row [format %.4f [dict get $figure value]] \
+                    [point_label [dict get $figure point] $corners]
+                if {[dict get $figure status] eq "missed"} {
+                    lappend missed "$run $kind"
+                }
             }
+            lappend row [dict get $devices [lindex $runs 0] $device $kind limit]
         }
-        lappend row [expr {[llength $missed] == 0 ? "met" : "missed ([join $missed { and }])"}]
+        lappend row [missed_text $missed]
         lappend rows $row
     }
     return [report::table $columns $rows]
 }
 
-# Write the S4 and S12 table, a column for each corner
+# Write the S4 and S12 table, a column for each corner and run
 proc spec_table {figures corners} {
+    set runs [dict keys $figures]
+    set named [dict map {run entries} $figures {
+        set byname {}
+        foreach figure $entries {
+            dict set byname [dict get $figure name] $figure
+        }
+        set byname
+    }]
+    same_names [dict map {run byname} $named {dict keys $byname}] rows
     set columns {{row left} {limit left}}
     foreach corner $corners {
-        lappend columns [list [dict get $corner process] right]
+        foreach run $runs {
+            lappend columns [list "[dict get $corner process], $run" right]
+        }
     }
     lappend columns {status left}
     set rows {}
-    foreach figure $figures {
-        set bound [expr {[dict get $figure side] eq "max" ? "at most" : "at least"}]
-        set row [list [dict get $figure name] "$bound [dict get $figure limit]"]
+    foreach name [dict keys [dict get $named [lindex $runs 0]]] {
+        set first [dict get $named [lindex $runs 0] $name]
+        set bound [expr {[dict get $first side] eq "max" ? "at most" : "at least"}]
+        set row [list $name "$bound [dict get $first limit]"]
         foreach corner $corners {
-            set name [dict get $corner name]
-            if {[dict exists $figure found $name]} {
-                lappend row [format %.4f [dict get $figure found $name]]
-            } else {
-                lappend row "not run"
+            set point [dict get $corner name]
+            foreach run $runs {
+                set figure [dict get $named $run $name]
+                if {[dict exists $figure found $point]} {
+                    lappend row [format %.4f [dict get $figure found $point]]
+                } else {
+                    lappend row "not run"
+                }
             }
         }
-        lappend row [dict get $figure status]
+        set missed [lmap run $runs {
+            if {[dict get $named $run $name status] eq "met"} continue
+            set run
+        }]
+        lappend row [missed_text $missed]
         lappend rows $row
     }
     return [report::table $columns $rows]
@@ -972,6 +1046,9 @@ proc held_findings {held devices} {
             flows from VDD through MU8 and M5 into A, so the line's driver must sink it." \
             $returned [dict get $ours high supply]]
     }
+    set extracted [dict get $held tt cells iv_lsrcv_1]
+    lappend sentences [format "The extracted iv_lsrcv_1 draws %.1f nA held low and %.1f nA held\
+        high at tt." [dict get $extracted low supply] [dict get $extracted high supply]]
     lappend sentences [format "sg13g2_buf_1 draws %.1f nA with A held low and %.1f nA with A held\
         high at tt, because either level leaves one transistor of its input inverter in weak\
         inversion against the other, which is fully on." [dict get $theirs low supply] \
@@ -1033,8 +1110,9 @@ proc document_text {devices corner_figures held stress spec corners made seconds
         dict set vdds [dict get $corner process] [dict get $corner vdd]
     }
     set stress_figures [dict get $stress devices]
-    set junction_limit [dict get [lindex [dict values $stress_figures] 0] junction limit]
-    set terminal_limit [dict get [lindex [dict values $stress_figures] 0] terminal limit]
+    set first [lindex [dict values [lindex [dict values $stress_figures] 0]] 0]
+    set junction_limit [dict get $first junction limit]
+    set terminal_limit [dict get $first terminal limit]
 
     set text "# iv_lsrcv_1 receiver study\n\n"
     append text [report::paragraph "iv_lsrcv_1 is the receiver at the far end of a low-swing\
@@ -1042,8 +1120,9 @@ proc document_text {devices corner_figures held stress spec corners made seconds
         each rail, and restores it to full swing (X = A). It is rebuilt for SG13G2 from the\
         lf-converter of the thesis *Contributions to the CMOS design of drivers and logic-level\
         restorers in high-performance systems and interconnects* (chapter 4, section 4.2,\
-        table 4.1). The cell has a schematic and no layout yet, so every figure of\
-        iv_lsrcv_1 below is of its schematic."]
+        table 4.1). iv_lsrcv_1 is given both as its schematic and as the netlist that sign-off\
+        extracts from its layout, side by side in every table but the boost window samples,\
+        which probe node 2 of the schematic."]
 
     append text "\n## Circuit\n\n"
     append text [report::paragraph "The input stage is an inverter whose two halves take\
@@ -1051,18 +1130,18 @@ proc document_text {devices corner_figures held stress spec corners made seconds
         gate on node 2. While A is low, M5 passes the line to node 2, so MU4 turns on. While A\
         is high, node 2 must sit at VDD or above to turn MU4 off, because the line's high level\
         lies well below VDD. M5 brings node 2 up with the line to at most one threshold below\
-        VDD, and the capacitor Cb (MCB, an sg13_lv_nmos of $width(MCB) um by $length(MCB) um in\
-        $fingers(MCB) fingers) then lifts it to VDD when nb rises. nb is a full-swing copy of\
-        A, made from out by the inverter XIB. MU0 precharges node 1 from Vddl while out is high,\
-        and MU1 joins node 1 to node 2 while out is low. Node 3, a full-swing copy of out from\
-        the inverter XIN0, drives the gate of MU1 and keeps the two nodes apart while out is\
-        high. M2 is a diode from VDD that makes Vddl. MU8 is a weak keeper of node 2, and the\
-        output inverter XIO gives X = not out."]
+        VDD, and the boost lifts it the rest of the way. nb is a full-swing copy of A, made\
+        from out by the inverter XIB. While out is high, MU0 precharges node 1 to VDD. When A\
+        rises, out falls, MU1 joins node 1 to node 2, and nb rises under the capacitor Cb (MCB,\
+        an sg13_lv_nmos of $width(MCB) um by $length(MCB) um in $fingers(MCB) fingers, with its\
+        gate plate on node 1 and its source and drain on nb). Cb lifts node 1 above VDD, and\
+        node 1 lifts node 2 through MU1. MU8 is a weak keeper of node 2, and the output\
+        inverter XIO gives X = not out."]
     append text \n
     append text [report::paragraph "The table lists every transistor as the schematic gives\
         it, with its nets in drain, gate, source and bulk order and the group that the\
         schematic puts it in. The schematic flattens its inverters, so XIB and XIO appear as\
-        their PMOS (MP) and NMOS (MN), and XIN0 as MU7 and MD6."]
+        their PMOS (MP) and NMOS (MN)."]
     append text \n[device_table $devices]\n
     append text [report::paragraph "The widest finger is $widest(pmos) um for sg13_lv_pmos and\
         $widest(nmos) um for sg13_lv_nmos, within the row's finger widths of 1.22 um and\
@@ -1070,52 +1149,55 @@ proc document_text {devices corner_figures held stress spec corners made seconds
 
     append text "\n## Design decisions\n\n"
     append text [report::paragraph "The figure of the thesis is not part of its text, so the\
-        wiring follows the prose of section 4.2. Where the prose leaves a choice open, the\
-        choices below were made."]
+        wiring follows the prose of section 4.2. The cell departs from that section as listed\
+        below, each time for the reason given."]
     append text \n
     set decisions [list \
-        "Cb is an NMOS capacitor with its gate plate on node 2, fed from nb, an inner full-swing\
-            node. Its step is then VDD at every corner. A Cb fed by the line's own step, which\
-            varies with the driver, the wire and the corner, can't keep node 2 below VDD +\
-            0.3 V at the fast corner." \
-        "M5 has its gate at VDD. With its gate at Vddl, one threshold below VDD, M5 would stop\
-            node 2 near 0.2 V while the line is high. M5 also clips node 2 at one\
-            threshold below VDD before the boost, so the boosted level does not depend on the\
-            line's swing." \
-        "MU0 takes its gate from nb rather than from A. Its source sits at Vddl, one threshold\
-            below VDD, and a gate at the line's far-end low level of 0.3 V to 0.4 V would leave\
-            it barely on, so node 1 would not be precharged." \
-        "XIN0 (MU7 and MD6) is an inverter from nb, so node 3 is a full-swing copy of out. A\
-            source follower would leave node 3 a threshold above VSS, and MU1 would then lack\
-            the gate drive to join node 1 to node 2 within a half-cycle." \
+        "Node 1 is precharged to VDD, and the gate plate of Cb sits on node 1. The thesis\
+            precharges node 1 to Vddl, a diode drop below VDD, and boosts node 2. With the gate\
+            plate on node 2, which starts one threshold below VDD, the sg13_lv_nmos capacitor\
+            left inversion part way up its step, and 8 fF of wiring on node 2 in the first\
+            layout held node 2 0.2 V below VDD. On node 1 Cb starts in deep inversion. The cell\
+            therefore has no Vddl and no diode to make it." \
+        "MU1 takes its gate from out, so it joins node 1 to node 2 as soon as out starts to fall,\
+            and node 2 starts the boost near VDD. The thesis gates MU1 from a copy of out made by\
+            a source driver, which the cell does not have either." \
+        "Cb is fed from nb, an inner full-swing copy of A, so its step is VDD at every corner. A\
+            Cb fed by the line's own step, which varies with the driver, the wire and the corner,\
+            can't keep node 2 below VDD + 0.3 V at the fast corner." \
+        "MU0 takes its gate from nb rather than from A. A gate on A would sit at the line's\
+            far-end low level of 0.3 V to 0.4 V and leave MU0 barely on." \
+        "M5 has its gate at VDD, so it clips node 2 at one threshold below VDD before the boost,\
+            and the boosted level does not depend on the line's swing." \
         "Every PMOS, MU0 and MU1 included, sits in the row's NWell at VDD, where the thesis ties\
-            the wells of MU0 and MU1 to node 1. A diffusion on a boosted net is then forward\
-            biased by as much as that net rises above VDD, which is why Cb is sized to keep\
-            nodes 1 and 2 within the boost window below." \
+            the wells of MU0 and MU1 to node 1. A diffusion on node 1 or node 2 is then forward\
+            biased by as much as that node rises above VDD, which the boost window below\
+            bounds." \
         "MU8, which is not in the thesis, is a weak keeper ($width(MU8) um by $length(MU8) um)\
-            that holds node 2 at VDD while out is low. Without it, a 1 held on A lets node 2\
-            fall to the line's level through M5, and MU4 then conducts weakly against MD3. X\
-            still holds, so the S12 rows are met with or without MU8, but the supply current\
-            rises. In a design probe made while the cell was drawn up, and not rerun here, the\
-            cell without MU8 drew about 616 nA with a 1 held on A at tt, against the held-input\
-            figure below with it. A 0 held on A needs no keeper, because M5 then holds node 2\
-            at the line's level." \
-        "Vddl is made by M2, a diode-connected NMOS from VDD, and has no bleed. M2 charges Vddl\
-            only to one threshold below VDD, and each cycle MU0 returns some of the boosted\
-            charge of node 1 to it, so at 500 MHz Vddl can ride above VDD. It is counted as a\
-            boosted net, and its devices are held to the stress rows. A bleed that held Vddl a\
-            threshold below VDD (a 0.15 um by 5 um diode) drew 1.2 uA at tt in a design probe,\
-            so none is fitted." \
+            that holds node 2 at VDD while out is low. Once the boost has leaked away, a 1 held\
+            on A would otherwise let node 2 fall to the line's level through M5, and MU4 would\
+            conduct against MD3. A 0 held on A needs no keeper, because M5 then holds node 2 at\
+            the line's level." \
         "The output inverter XIO has the sizes of the output stage of sg13g2_buf_1, so the two\
-            cells drive their loads alike."]
-    set missed [lmap {device kinds} $stress_figures {
-        if {[dict get $kinds terminal status] eq "met"} continue
-        set device
-    }]
+            cells drive their loads alike." \
+        "Cb sets the boost window. Its upper edge is the junction bound of the stress rows at\
+            1.32 V and its lower edge is node 2 within 0.1 V of VDD at tt and ss. Wiring on node 2\
+            lowers the boost by about 0.045 V for each 2 fF, so Cb was sized to keep both edges\
+            with no wiring and with 6 fF added on node 2 and 2 fF on node 1 (design probes on the\
+            schematic, not rerun here). The layout puts about 1.8 fF on node 2 and 1.0 fF on\
+            node 1, and the tables below give both netlists."]
+    set missed {}
+    dict for {run figures} $stress_figures {
+        dict for {device kinds} $figures {
+            if {[dict get $kinds terminal status] ne "met" && $device ni $missed} {
+                lappend missed $device
+            }
+        }
+    }
     if {[llength $missed] == 0} {
         lappend decisions "No device was moved to the thick-oxide sg13_hv_nmos or sg13_hv_pmos.\
             Every stress row is within the thin-oxide rating of $terminal_limit V at every\
-            stress point, as the stress table below shows."
+            stress point on both netlists, as the stress table below shows."
     } else {
         lappend decisions "No device was moved to the thick-oxide sg13_hv_nmos or sg13_hv_pmos,\
             but the stress table below shows [sentence_list $missed] past the thin-oxide rating\
@@ -1130,12 +1212,12 @@ proc document_text {devices corner_figures held stress spec corners made seconds
         cell and load. A lane is sg13g2_inv_4, then iv_lsdrv_4, then %g um of Metal3 at %g ohm\
         and %g fF per um as three pi sections, then the receiver under test with its own\
         supply source, loaded by CL. sg13g2_inv_4 and iv_lsdrv_4 are the netlists that\
-        sign-off extracts with rc parasitics from their layouts, and so is sg13g2_buf_1 in the\
-        rows marked extracted. The rows marked schematic are the CDL of each cell, with every\
-        transistor turned into an instance of the kit's model subcircuit. Compare the two\
-        schematic rows for a like-for-like pair, and the two sg13g2_buf_1 rows for the effect\
-        of the layout." [dict get $vdds tt] [dict get $vdds ss] [dict get $vdds ff] \
-        $wire_length $wire_resistance [expr {$wire_capacitance * 1e15}]]]
+        sign-off extracts with rc parasitics from their layouts, and so are iv_lsrcv_1 and\
+        sg13g2_buf_1 in the rows marked extracted. The rows marked schematic are the CDL of\
+        each cell, with every transistor turned into an instance of the kit's model\
+        subcircuit. Compare the two schematic rows for a like-for-like pair, and the two rows\
+        of each cell for the effect of its layout." [dict get $vdds tt] [dict get $vdds ss] \
+        [dict get $vdds ff] $wire_length $wire_resistance [expr {$wire_capacitance * 1e15}]]]
     append text \n
     append text [report::paragraph [format "A run lasts %d cycles and half a period more, so\
         that the last edge of X ends inside the run, and the last two whole cycles are\
@@ -1211,11 +1293,10 @@ proc document_text {devices corner_figures held stress spec corners made seconds
             against %.1f ps for the fall of sg13g2_buf_1. " $window_load [dict get $lane fall] \
             [dict get $lane rise] [dict get $kit_lane fall]]
     }
-    append text [report::paragraph "${slow}A design waveform of the lane at tt, not rerun by this\
-        study, shows why the fall is slow. When A falls, M5 empties node 2, together with Cb and\
-        node 1, into the line. The far end of the line then stalls near 0.55 V for about 0.3 ns\
-        while node 2 falls from about 1.27 V until it lies |Vtp| below VDD, where MU4 turns on\
-        and out can rise. The line's driver must sink that charge on every falling edge."]
+    append text [report::paragraph "${slow}The fall is the slower edge, because when A falls M5\
+        must empty node 2, and through MU1 node 1 and Cb, into the line until node 2 lies |Vtp|\
+        below VDD, where MU4 turns on and out can rise. The line's driver sinks that charge on\
+        every falling edge."]
     append text \n
     append text [report::paragraph "These figures were made by `tclsh study/iv_lsrcv_1.tcl`\
         $made."]
@@ -1229,11 +1310,7 @@ proc document_text {devices corner_figures held stress spec corners made seconds
         VDD minus node 2 at the end of the high half-cycle, through 1 mm and with no wire at\
         50 fF, and binds at tt and ss only, the lower edge of the boost window below."]
     append text \n[spec_table $spec $corners]\n
-    set commands [lmap bench $spec_benches {
-        string cat "`signoff sim signoff/ivlane.toml $bench --schematic -j 1`"
-    }]
-    append text [report::paragraph "These figures were made by [sentence_list $commands], which\
-        the study ran $made."]
+    append text [report::paragraph "[runs_text $spec_benches], which the study ran $made."]
 
     append text "\n## Held input\n\n"
     append text [report::paragraph "An idle lane holds A at one of the line's far-end levels,\
@@ -1265,11 +1342,12 @@ proc document_text {devices corner_figures held stress spec corners made seconds
     append text "\n## Boost window\n\n"
     append text [report::paragraph [format "While A is high, node 2 must lie close enough to\
         VDD to hold MU4 off, and no higher above VDD than the PMOS diffusions on nodes 1 and 2\
-        and on Vddl can take without forward-biasing their junctions to the NWell. Node 2 is\
-        sampled %g ps before A crosses the middle of its swing on its way down, which is the\
+        can take without forward-biasing their junctions to the NWell. Node 2 of the schematic\
+        is sampled %g ps before A crosses the middle of its swing on its way down, which is the\
         end of the high half-cycle, with 1 mm of wire and %d fF at tt and ss. It must lie at\
         most %g V below VDD. The larger gap of the two measured cycles is taken, and a negative\
-        gap means that node 2 lies above VDD." \
+        gap means that node 2 lies above VDD. The row lsrcv_boost above gives the gap of both\
+        netlists." \
         [expr {$window_lead * 1e12}] $window_load $window_limit]]
     append text \n$low\n
     append text [report::paragraph "These samples were made by `tclsh study/iv_lsrcv_1.tcl`\
@@ -1277,22 +1355,22 @@ proc document_text {devices corner_figures held stress spec corners made seconds
     append text \n
     append text [report::paragraph "The upper edge is the highest PMOS diffusion on a boosted\
         net over VDD at each stress point, the greatest junction forward bias of\
-        [sentence_list $boosted_pmos] there. It must stay at most $junction_limit V."]
+        [sentence_list $boosted_pmos] there, for each netlist. It must stay at most\
+        $junction_limit V."]
     append text \n$high\n
-    append text [report::paragraph "These figures were made by `signoff sim signoff/ivlane.toml\
-        $stress_bench --schematic -j 1`, which the study ran $made."]
+    append text [report::paragraph "[runs_text $stress_bench], which the study ran $made."]
 
     append text "\n## Device stress\n\n"
-    append text [report::paragraph "The stress rows hold every device with a terminal on node 1,\
-        node 2 or Vddl, the nets that can rise above VDD. iv_lsdrv_4 drives iv_lsrcv_1 at\
+    append text [report::paragraph "The stress rows hold every device with a terminal on node 1\
+        or node 2, the nets that can rise above VDD. iv_lsdrv_4 drives iv_lsrcv_1 at\
         500 MHz through 1 mm and with no wire, which gives the receiver the largest step, into\
         50 fF. The rows run at every corner at 1.32 V, at -40 C and at 125 C. The terminal\
         voltage is the largest of |VGS|, |VGD|, |VGB| and |VDS| over time and\
         both lanes, and the junction forward bias is that of the source or drain to the bulk,\
-        negative where both stay reverse biased. Each is given at its worst point."]
+        negative where both stay reverse biased. Each is given at its worst point, for the\
+        schematic and for the extracted netlist."]
     append text \n[stress_table $stress_figures $corners]\n
-    append text [report::paragraph "These figures were made by `signoff sim signoff/ivlane.toml\
-        $stress_bench --schematic -j 1`, which the study ran $made."]
+    append text [report::paragraph "[runs_text $stress_bench], which the study ran $made."]
 
     append text "\n## Limits\n\n"
     append text [report::paragraph "[reach_text $corner_figures] The cell therefore suits a short\
@@ -1300,17 +1378,22 @@ proc document_text {devices corner_figures held stress spec corners made seconds
         after X. The S4 and S12 rows are run at 50 fF, so they cover no heavier load."]
     append text \n
     append text [report::paragraph "At 0.8 V iv_lsrcv_1 does not restore the line at 500 MHz.\
-        In a design probe made while the cell was drawn up, and not rerun here, X stayed\
-        between 0.28 V and 0.8 V at tt and ss with 1 mm of wire. The same probe restored the\
-        line at 50 MHz. Use the cell at 0.8 V only at the lower rate."]
+        `signoff sim signoff/ivlane.toml lsrcv_restore --at vdd=0.8`, run on the extracted\
+        netlists of the present layout on 2026-12-20 and not rerun by this study, left the low\
+        level of X at 43% of VDD at tt, where S4 allows 10%. At ss the far end of the line did\
+        not swing, because iv_lsdrv_4 does not swing at 0.8 V there. A lower rate was not\
+        tried."]
 
     append text "\n## Run\n\n"
     append text [report::paragraph [format "The study was run by `tclsh study/iv_lsrcv_1.tcl`\
         %s and took %.0f s on one core, sign-off runs included. It extracts sg13g2_buf_1 and\
         sg13g2_inv_4 with `signoff extract signoff/kit.toml sg13g2_buf_1 sg13g2_inv_4` and\
         iv_lsdrv_4 with `signoff extract signoff/ivlane.toml iv_lsdrv_4` where their netlists\
-        are missing from build/extracted. The decks, logs and schematic netlists are left in\
-        build/study/iv_lsrcv_1, and the sign-off runs in build/signoff." $made $seconds]]
+        are missing from build/extracted. It stops at once if build/extracted lacks\
+        iv_lsrcv_1, so you must run `signoff extract signoff/ivlane.toml iv_lsrcv_1` on the\
+        current layout first. The decks, logs and schematic netlists are left in\
+        build/study/iv_lsrcv_1, and each sign-off run in its own folder under build/signoff."\
+        $made $seconds]]
     return $text
 }
 
@@ -1341,24 +1424,85 @@ proc extracted_netlists {folder} {
     return $netlists
 }
 
-# Run one sign-off bench on the schematics and read its values
-proc signoff_values {bench} {
-    global root
-    puts "lsrcv study: signoff sim signoff/ivlane.toml $bench --schematic -j 1"
-    set log [file join $root build/study/iv_lsrcv_1/signoff_$bench.txt]
-    set status [catch {exec signoff sim signoff/ivlane.toml $bench --schematic -j 1 >& $log}]
-    if {$status} {
-        set file [open $log r]
-        set output [string trim [read $file]]
-        close $file
-        error "signoff sim $bench failed: [join [lrange [split $output \n] end-9 end] \n]"
+# Check the extracted netlist of the receiver, which signoff extract must have written
+proc receiver_netlist {folder} {
+    set path [file join $folder iv_lsrcv_1.spice]
+    if {![file exists $path]} {
+        error "$path is missing, so the receiver has no extracted figures. Run\
+            `signoff extract signoff/ivlane.toml iv_lsrcv_1` on its layout first."
     }
-    return [read_values [file join $root build/signoff/ivlane.sim.$bench/spec/values.csv]]
+    return [spice::checked_netlist $path iv_lsrcv_1 {X A VDD VSS}]
+}
+
+# Give the signoff sim command of one bench and run, each run in its own folder
+proc signoff_command {bench run} {
+    global signoff_runs
+    return [list signoff sim signoff/ivlane.toml $bench \
+        {*}[dict get $signoff_runs $run options] -j 1 --out build/signoff/ivlane.sim.$bench.$run]
+}
+
+# Name the commands of some benches, run by run
+proc runs_text {benches} {
+    global signoff_runs
+    set parts {}
+    foreach run [dict keys $signoff_runs] {
+        set commands [lmap bench $benches {
+            string cat "`[signoff_command $bench $run]`"
+        }]
+        lappend parts "[sentence_list $commands] for the $run netlist"
+    }
+    return "These figures were made by [join $parts { and by }]"
+}
+
+# Say whether every row that signoff reports was measured, met or missed
+proc rows_measured {output} {
+    if {[regexp -line {^SIGNOFF ERROR} $output]} {
+        return 0
+    }
+    set rows [regexp -all -inline -line {^row \S+, .*$} $output]
+    if {[llength $rows] == 0} {
+        return 0
+    }
+    foreach line $rows {
+        if {![regexp {^row \S+, (?:met|missed)\y} $line]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Run one sign-off bench and read its values, which must be of the run's netlist
+#
+# signoff sim exits non-zero when a row is missed as well as when a run fails. A missed row is
+# a result that the tables show, so only a row that was not measured fails here.
+proc signoff_values {bench run} {
+    global root signoff_runs
+    set command [signoff_command $bench $run]
+    puts "lsrcv study: $command"
+    set log [file join $root build/study/iv_lsrcv_1/signoff_$bench.$run.txt]
+    file mkdir [file dirname $log]
+    set started [clock milliseconds]
+    set status [catch {exec {*}$command >& $log}]
+    puts [format "lsrcv study: %s on the %s netlist finished in %.1f s" $bench $run \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
+    set file [open $log r]
+    set output [string trim [read $file]]
+    close $file
+    if {$status && ![rows_measured $output]} {
+        error "signoff sim $bench on the $run netlist failed:\
+            [join [lrange [split $output \n] end-9 end] \n]"
+    }
+    if {$status} {
+        puts "lsrcv study: $bench misses a row on the $run netlist, which the tables show"
+    }
+    return [read_values [file join $root [lindex $command end] spec/values.csv] \
+        [dict get $signoff_runs $run netlist]]
 }
 
 # Run the study and write the document
 proc study {} {
-    global root env stress_bench spec_benches boosted_pmos window_corners
+    global root env stress_bench spec_benches boosted_pmos window_corners signoff_runs
+    global extracted_folder
     set started [clock milliseconds]
     cd $root
     if {![info exists env(PDK_ROOT)]} {set env(PDK_ROOT) /opt/pdk}
@@ -1377,6 +1521,7 @@ proc study {} {
     }
 
     # Write the schematics and find the extracted netlists
+    set receiver_extracted [receiver_netlist [file join $root $extracted_folder]]
     spice::checked_netlist $cdl iv_lsrcv_1 {X A VDD VSS}
     spice::checked_netlist $kit_cdl sg13g2_buf_1 {X A VDD VSS}
     set netlists [list \
@@ -1384,7 +1529,7 @@ proc study {} {
             iv_lsrcv_1_schematic] \
         [spice::schematic_netlist $kit_cdl sg13g2_buf_1 $folder/sg13g2_buf_1_schematic.spice \
             sg13g2_buf_1_schematic] \
-        {*}[extracted_netlists $root/build/extracted]]
+        {*}[extracted_netlists [file join $root $extracted_folder]] $receiver_extracted]
     set devices [schematic_devices $cdl iv_lsrcv_1]
 
     # Run one deck a corner, one after the other
@@ -1422,17 +1567,39 @@ proc study {} {
         dict set held $process $result
     }
 
-    # Run the sign-off benches and read their rows
-    set path build/signoff/ivlane.sim.$stress_bench/spec/values.csv
-    set values [signoff_values $stress_bench]
-    set devices_stress [stress_figures $values [bench_rows $config $stress_bench] $corners $path]
-    set stress [dict create devices $devices_stress \
-        diffusion [diffusion_figures $devices_stress $boosted_pmos]]
+    # Run every sign-off bench on both netlists, and fail after the last run if any failed
+    set values {}
+    set failures {}
+    foreach bench [concat $stress_bench $spec_benches] {
+        foreach run [dict keys $signoff_runs] {
+            if {[catch {signoff_values $bench $run} result]} {
+                puts "lsrcv study: $bench on the $run netlist failed"
+                lappend failures $result
+            } else {
+                dict set values $bench $run $result
+            }
+        }
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
+    }
+
+    # Read the rows of each run
+    set stress {}
     set spec {}
-    foreach bench $spec_benches {
-        set path build/signoff/ivlane.sim.$bench/spec/values.csv
-        lappend spec {*}[spec_figures [signoff_values $bench] [bench_rows $config $bench] \
-            $corners $path]
+    foreach run [dict keys $signoff_runs] {
+        set path [lindex [signoff_command $stress_bench $run] end]/spec/values.csv
+        set figures [stress_figures [dict get $values $stress_bench $run] \
+            [bench_rows $config $stress_bench] $corners $path]
+        dict set stress devices $run $figures
+        dict set stress diffusion $run [diffusion_figures $figures $boosted_pmos]
+        set rows {}
+        foreach bench $spec_benches {
+            set path [lindex [signoff_command $bench $run] end]/spec/values.csv
+            lappend rows {*}[spec_figures [dict get $values $bench $run] \
+                [bench_rows $config $bench] $corners $path]
+        }
+        dict set spec $run $rows
     }
 
     # Write the document

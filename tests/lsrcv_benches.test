@@ -358,24 +358,21 @@ proc source_at {points time} {
 
 # Nets of tests/cases/lsrcv/nodes.spice, in s and V
 set known {
-    n1 {0 0.60 4e-9 0.60 4.2e-9 1.38 5e-9 1.38 5.2e-9 0.90 8e-9 0.90 8.2e-9 1.33}
+    n1 {0 1.20 3.8e-9 1.20 4.0e-9 1.56 5e-9 1.56 5.2e-9 1.30 9e-9 1.30 9.2e-9 1.20}
     n2 {0 0.35 4e-9 0.35 4.2e-9 1.52 5e-9 1.52 5.2e-9 0.40 8e-9 0.40 8.2e-9 1.30}
-    n3 {0 1.2 5.5e-9 1.2 5.6e-9 0}
     nb {0 0.1 3.8e-9 0.1 3.9e-9 1.2 9e-9 1.2 9.1e-9 0.1}
     out {0 1.24 3.6e-9 1.24 3.7e-9 0 9.3e-9 0 9.4e-9 1.24}
-    vddl {0 0.60 3e-9 0.60 3.5e-9 1.30}
     vdd {0 1.2}
     vss {0 0}
 }
 
-# Devices of the schematic on n1, n2 or vddl: type, drain, gate, source and bulk
+# Devices of the schematic on n1 or n2: type, drain, gate, source and bulk
 set boosted {
     mu4 {p out n2 vdd vdd}
     m5 {n n2 vdd a vss}
-    m2 {n vdd vdd vddl vss}
-    mcb {n nb n2 nb vss}
-    mu0 {p n1 nb vddl vdd}
-    mu1 {p n2 n3 n1 vdd}
+    mcb {n nb n1 nb vss}
+    mu0 {p n1 nb vdd vdd}
+    mu1 {p n2 out n1 vdd}
     mu8 {p n2 out vdd vdd}
 }
 
@@ -436,7 +433,7 @@ proc stress_hand {} {
                     dict set figures ${device}_stress $stress
                     dict set figures ${device}_junction $junction
                 }
-                foreach net {n1 n2 vddl} {
+                foreach net {n1 n2} {
                     dict set figures ${net}_over_vdd [expr {[dict get $at $net] - [dict get $at vdd]}]
                 }
                 dict for {name value} $figures {
@@ -485,10 +482,10 @@ proc signoff_post {bench folder} {
     return $output
 }
 
-set stress_names [list mu4_stress mu4_junction m5_stress m5_junction m2_stress m2_junction mcb_stress mcb_junction \
-    mu0_stress mu0_junction mu1_stress mu1_junction mu8_stress mu8_junction n1_over_vdd n2_over_vdd vddl_over_vdd]
+set stress_names [list mu4_stress mu4_junction m5_stress m5_junction mcb_stress mcb_junction mu0_stress mu0_junction \
+    mu1_stress mu1_junction mu8_stress mu8_junction n1_over_vdd n2_over_vdd]
 
-test stress-bench-names {the signoff post command prints the seven devices on n1, n2 and vddl and the three nets} -body {
+test stress-bench-names {the signoff post command prints the six devices on n1 and n2 and the two nets} -body {
     dict keys [stress_figures [signoff_post lsrcv_stress [bench_folder lsrcv_stress nodes]]]
 } -result $stress_names
 
@@ -504,20 +501,20 @@ test stress-bench-hand {every figure of the stress bench matches the hand values
     list $above [differing $values [dict get $hand bare] 2e-4]
 } -result {{} {}}
 
-# Each value is worked from the waveforms of nodes.spice. MU1 peaks on its VGS, MU0,
-# MU4 and MU8 on their VGD, M2 and MCB on their VGB, and M5 on its VDS, with n2 at
-# 1.52 V over A at 0.30 V.
+# Each value is worked from the waveforms of nodes.spice. Node 1 is boosted to 1.56 V while out
+# is low, above node 2 at 1.52 V, so MU1 peaks on its VGS and MCB on its VGB. MU0 peaks on its
+# VGD as nb falls under node 1, MU4 and MU8 on their VGD, and M5 on its VDS, with n2 at 1.52 V
+# over A at 0.30 V.
 test stress-bench-table {the figures of the stress bench match the worked table} -body {
     set values [stress_figures [signoff_post lsrcv_stress [bench_folder lsrcv_stress nodes]]]
     differing $values {
         mu4_stress 1.52 mu4_junction 0.04
         m5_stress 1.22 m5_junction -0.30
-        m2_stress 1.20 m2_junction -0.60
-        mcb_stress 1.52 mcb_junction -0.10
-        mu0_stress 1.23 mu0_junction 0.18
-        mu1_stress 1.33 mu1_junction 0.32
+        mcb_stress 1.56 mcb_junction -0.10
+        mu0_stress 1.15 mu0_junction 0.36
+        mu1_stress 1.56 mu1_junction 0.36
         mu8_stress 1.52 mu8_junction 0.32
-        n1_over_vdd 0.18 n2_over_vdd 0.32 vddl_over_vdd 0.10
+        n1_over_vdd 0.36 n2_over_vdd 0.32
     } 2e-4
 } -result {}
 

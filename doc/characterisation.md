@@ -59,7 +59,9 @@ output lie at the middle of the levels, and the slew thresholds at 20% and 80% o
 them. An arc with levels on neither pin keeps 50%, 20% and 80% of the rails. If input and output
 both have levels and these give different thresholds, the job fails. Every arc of a library must
 come out with the same thresholds, because a Liberty file has one set, and `char/liberty.tcl` fails
-otherwise.
+otherwise. The full-swing pins of the library are measured at the same percentages of VDD, so the
+slews of A of iv_lsdrv_4 and of X of iv_lsrcv_1 are times between 37.5% and 62.5% of VDD at
+typ_1p20V_25C, not between 20% and 80%.
 
 Each threshold is written in percent of VDD with one decimal, in the deck and in the Liberty file.
 Whole percent would move 37.5% to 38%, and a ramp re-simulated at the rounded pair would differ from
@@ -112,6 +114,45 @@ of the input's own levels rather than of VDD. Its ramp for iv_lsrcv_1 is therefo
 as the characterised one at typ_1p20V_25C (0.8 ns against 0.33 ns for a 0.2 ns slew), and the delays
 that it simulates are longer than the tables. Arcs of cells whose inputs swing from rail to rail,
 iv_lsdrv_4 among them, are ramped alike by both.
+
+### Check of low-swing input tables
+
+The delays and slews of an arc from a low-swing input are checked by a separate re-simulation,
+`char/lowswing_check.tcl`, which `make char` runs for iv_lsrcv_1 at every corner through the target
+`lowswing-check` once `build/views/ivlane_ls_CORNER.lib` is built. It reads the library's thresholds
+and the `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` tables of the arc from A,
+and simulates the extracted netlist in one deck, written apart from the characterisation decks, in
+`build/lowswing_check/CORNER/CELL/`.
+A is ramped as characterisation ramps it, in a straight line between its levels, with the time
+between the library's slew thresholds (in percent of VDD) equal to the table's slew. X swings from
+rail to rail and is measured at the same percentages of VDD.
+
+Every slew of the table is simulated at the middle load and at the largest load, for both edges of
+X. For iv_lsrcv_1 that gives 20 points and 40 items (a delay and a slew at each point) at each
+corner. An item
+passes when the table value lies within 5% of the simulated value, or within 2 ps where that is
+larger, which is the tolerance of signoff's `arcs` check. The check prints one line for each item and
+a summary, and `make char` fails when an item fails. A missing file, cell or table, a value that
+cannot be read, a failed measure and an ngspice error also fail the check.
+
+Signoff's `arcs` items for the delays and slews of iv_lsrcv_1 are pending with a reason that begins
+with `tool:`, because signoff ramps A to other voltages (see the section above) and so does not test
+the tables as OpenSTA reads them. This check stands in for those items only. Signoff still checks
+the capacitance, energy, leakage and logic of iv_lsrcv_1 and every arc of a cell with full-swing
+inputs.
+
+You can run the check by hand from the project root. The option `-config TOML` reads another
+configuration in place of `signoff/ivlane.toml`.
+
+```
+tclsh char/lowswing_check.tcl build/views/ivlane_ls_typ_1p20V_25C.lib iv_lsrcv_1 \
+    build/extracted/iv_lsrcv_1.spice typ_1p20V_25C
+```
+
+A hand calculation in `tests/lowswing_check.test` holds the ramp. In an ideal cell whose switches
+turn when A crosses the lower slew threshold, X starts to move half a slew before the delay threshold
+of a rising A and half a slew after that of a falling A. The check must reproduce RC ln 2 less or
+plus half the slew for the delays and RC ln(5/3) for the slews within 2%.
 
 ## Views
 
