@@ -140,7 +140,7 @@ update-views: $(LEF) $(LIBERTY) $(VERILOG)
 	@for path in $(LIBERTY); do cp $$path lib/; echo "update-views: lib/$$(basename $$path)"; done
 
 # Kit cells that the studies compare against, extracted as the project's own are
-KIT_CELLS := sg13g2_buf_1 sg13g2_buf_16 sg13g2_inv_4
+KIT_CELLS := sg13g2_buf_1 sg13g2_buf_16 sg13g2_inv_4 sg13g2_buf_8
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 
 $(KIT_EXTRACTED) &: signoff/kit.toml
@@ -179,6 +179,7 @@ study: $(EXTRACTED) $(KIT_EXTRACTED)
 	tclsh study/iv_buf_24.tcl
 	tclsh study/iv_lsdrv_4.tcl
 	tclsh study/iv_lsrcv_1.tcl
+	tclsh study/iv_bufsl_8.tcl
 
 # Stages that are not built yet
 datasheets:
