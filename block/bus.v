@@ -8,6 +8,7 @@ module bus (
     input  wire       rst_n,
     input  wire [7:0] d,
     input  wire       d_full,
+    input  wire       sleep,
     output wire [7:0] q,
     output wire       q_full
 );
@@ -17,6 +18,7 @@ module bus (
     wire [7:0] received;
     wire       full_launch;
     wire       full_line;
+    wire       full_captured;
 
     // launching flip-flops
     sg13g2_dfrbpq_1 launch_0 (.CLK(clk), .RESET_B(rst_n), .D(d[0]), .Q(launch[0]));
@@ -61,6 +63,9 @@ module bus (
     // full-swing line driven by iv_buf_24
     sg13g2_dfrbpq_1 launch_full (.CLK(clk), .RESET_B(rst_n), .D(d_full), .Q(full_launch));
     iv_buf_24 driver_full (.A(full_launch), .X(full_line));
-    sg13g2_dfrbpq_1 capture_full (.CLK(clk), .RESET_B(rst_n), .D(full_line), .Q(q_full));
+    sg13g2_dfrbpq_1 capture_full (.CLK(clk), .RESET_B(rst_n), .D(full_line), .Q(full_captured));
+
+    // output parked low by iv_bufsl_8 while sleep is high
+    iv_bufsl_8 gate_full (.A(full_captured), .SLEEP(sleep), .X(q_full));
 
 endmodule

@@ -99,8 +99,9 @@ finding today, or the later step that will, by its subject.
      - ``study/iv_bufsl_8.tcl`` runs the schematic of iv_bufsl_8 with headers from 10 um to
        400 um beside the extracted sg13g2_buf_8 at tt and ss, and ``doc/study/iv_bufsl_8.md``
        gives the delays, the standby leakage, the width chosen (120 um) and the estimated area.
-       At ss and 125 C the leakage, not the delay, bounds the width. No datasheet exists yet
-       (``todo:datasheets``), and the cell is not drawn yet (``todo:iv_bufsl_8``).
+       At ss and 125 C the leakage, not the delay, bounds the width. The drawn cell is 301.44
+       by 3.78 um, and row ``bufsl8_leak`` (S10) binds on its extracted netlist. No datasheet
+       exists yet (``todo:datasheets``).
    * - R12
      - Liberty thresholds followed each corner's measured swing, while signoff's ``levels`` is one
        value per pin, so the input ramps differed at ss.

@@ -85,44 +85,44 @@ library (ivlane_ls_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.115063, 0.119798, 0.134594, 0.167431, 0.236658", \
-            "0.141558, 0.146402, 0.161227, 0.194041, 0.263248", \
-            "0.170605, 0.175894, 0.191155, 0.224353, 0.293885", \
-            "0.199039, 0.204533, 0.219509, 0.251875, 0.321128", \
-            "0.212744, 0.218348, 0.233478, 0.265949, 0.334031" \
+            "0.11506, 0.119796, 0.134593, 0.167431, 0.236661", \
+            "0.141554, 0.146398, 0.161226, 0.194042, 0.263251", \
+            "0.170602, 0.175893, 0.191154, 0.224354, 0.293888", \
+            "0.199037, 0.204531, 0.219509, 0.251876, 0.321132", \
+            "0.212742, 0.218347, 0.233478, 0.265951, 0.334035" \
           );
         }
         rise_transition (table_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.02324, 0.025506, 0.033816, 0.054067, 0.111367", \
-            "0.022979, 0.025159, 0.033371, 0.053862, 0.111374", \
-            "0.022914, 0.024933, 0.032886, 0.053565, 0.111167", \
-            "0.022571, 0.024398, 0.031683, 0.05184, 0.110136", \
-            "0.022872, 0.024682, 0.031381, 0.049494, 0.107473" \
+            "0.023239, 0.025505, 0.033814, 0.054064, 0.111364", \
+            "0.022978, 0.025158, 0.03337, 0.05386, 0.111371", \
+            "0.022912, 0.024932, 0.032885, 0.053565, 0.111164", \
+            "0.022571, 0.024398, 0.031683, 0.051839, 0.110129", \
+            "0.022872, 0.024683, 0.031382, 0.049493, 0.107471" \
           );
         }
         cell_fall (table_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.103871, 0.107701, 0.119875, 0.148284, 0.213895", \
-            "0.126347, 0.130262, 0.142513, 0.170725, 0.236156", \
-            "0.14765, 0.151874, 0.164482, 0.192711, 0.25818", \
-            "0.167954, 0.172409, 0.185238, 0.213628, 0.27892", \
-            "0.174787, 0.179111, 0.192028, 0.220132, 0.285281" \
+            "0.103868, 0.107697, 0.119874, 0.148285, 0.213898", \
+            "0.126343, 0.13026, 0.142513, 0.170726, 0.23616", \
+            "0.147648, 0.151872, 0.164481, 0.192712, 0.258184", \
+            "0.167952, 0.172408, 0.185238, 0.213629, 0.278924", \
+            "0.174785, 0.17911, 0.192028, 0.220134, 0.285285" \
           );
         }
         fall_transition (table_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.018507, 0.020574, 0.027487, 0.046257, 0.106723", \
-            "0.017959, 0.019942, 0.026926, 0.045947, 0.106594", \
-            "0.017542, 0.019512, 0.026455, 0.04556, 0.106743", \
-            "0.01684, 0.018719, 0.025632, 0.04512, 0.106066", \
-            "0.016776, 0.018533, 0.025034, 0.043757, 0.1054" \
+            "0.018507, 0.020572, 0.027485, 0.046256, 0.10672", \
+            "0.017958, 0.019941, 0.026924, 0.045945, 0.10659", \
+            "0.017541, 0.01951, 0.026453, 0.045558, 0.106739", \
+            "0.016839, 0.01872, 0.025631, 0.045119, 0.106063", \
+            "0.016776, 0.018533, 0.025034, 0.043756, 0.105396" \
           );
         }
       }
@@ -132,22 +132,22 @@ library (ivlane_ls_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.447187, 0.453351, 0.474628, 0.520431, 0.620194", \
-            "0.457829, 0.464993, 0.487599, 0.533784, 0.634507", \
+            "0.447184, 0.453351, 0.474628, 0.520431, 0.620194", \
+            "0.457827, 0.464991, 0.487599, 0.533784, 0.634507", \
             "0.477566, 0.486109, 0.510337, 0.557737, 0.660025", \
-            "0.481828, 0.494313, 0.523406, 0.574634, 0.674348", \
-            "0.490117, 0.500329, 0.52294, 0.569864, 0.679797" \
+            "0.48183, 0.494316, 0.523406, 0.574634, 0.674348", \
+            "0.49012, 0.500331, 0.522953, 0.569838, 0.679797" \
           );
         }
         fall_power (energy_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.507535, 0.512747, 0.527729, 0.551761, 0.633077", \
-            "0.520799, 0.527019, 0.543395, 0.568192, 0.649684", \
-            "0.536955, 0.544975, 0.563922, 0.590308, 0.672545", \
-            "0.554781, 0.5656, 0.586821, 0.614908, 0.698161", \
-            "0.588333, 0.595994, 0.60831, 0.629051, 0.716855" \
+            "0.507534, 0.512755, 0.527726, 0.551756, 0.633077", \
+            "0.520796, 0.527018, 0.543393, 0.568186, 0.64967", \
+            "0.537011, 0.544872, 0.563921, 0.590303, 0.672532", \
+            "0.554781, 0.5656, 0.586819, 0.614908, 0.698161", \
+            "0.588331, 0.595994, 0.608311, 0.629051, 0.716855" \
           );
         }
       }

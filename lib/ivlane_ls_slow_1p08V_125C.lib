@@ -69,7 +69,7 @@ library (ivlane_ls_slow_1p08V_125C) {
       direction : input;
       capacitance : 0.0461602;
       rise_capacitance : 0.0461602;
-      fall_capacitance : 0.0460296;
+      fall_capacitance : 0.0460295;
       max_transition : 0.3294;
     }
     pin (X) {
@@ -85,10 +85,10 @@ library (ivlane_ls_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.293991, 0.305631, 0.341392, 0.419119, 0.581932", \
-            "0.333873, 0.345504, 0.381356, 0.459145, 0.621852", \
-            "0.391938, 0.403815, 0.439517, 0.517017, 0.679502", \
-            "0.485305, 0.497894, 0.534452, 0.611672, 0.774592", \
+            "0.293988, 0.305629, 0.341391, 0.41912, 0.581936", \
+            "0.333871, 0.345501, 0.381355, 0.459146, 0.621856", \
+            "0.391935, 0.403813, 0.439517, 0.517018, 0.679505", \
+            "0.485304, 0.497892, 0.534452, 0.611672, 0.774602", \
             "0.544385, 0.557625, 0.592945, 0.668595, 0.830365" \
           );
         }
@@ -96,33 +96,33 @@ library (ivlane_ls_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.042601, 0.045874, 0.056826, 0.083924, 0.166447", \
-            "0.042562, 0.045581, 0.056545, 0.083832, 0.165972", \
-            "0.041846, 0.045044, 0.056141, 0.083496, 0.166355", \
-            "0.04092, 0.044059, 0.054993, 0.08298, 0.16575", \
-            "0.03965, 0.04252, 0.05342, 0.08182, 0.16533" \
+            "0.0426, 0.045873, 0.056825, 0.083923, 0.166445", \
+            "0.042561, 0.045581, 0.056545, 0.083831, 0.165972", \
+            "0.041847, 0.045044, 0.05614, 0.083496, 0.166354", \
+            "0.040918, 0.044058, 0.054993, 0.08298, 0.16574", \
+            "0.03965, 0.04252, 0.05342, 0.08182, 0.16534" \
           );
         }
         cell_fall (table_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.25433, 0.26361, 0.293206, 0.361721, 0.524414", \
-            "0.290669, 0.29994, 0.329291, 0.398185, 0.560612", \
-            "0.34225, 0.351472, 0.380773, 0.449167, 0.611424", \
-            "0.423175, 0.43345, 0.463776, 0.532042, 0.694212", \
-            "0.481735, 0.492145, 0.522955, 0.591615, 0.753565" \
+            "0.254328, 0.263608, 0.293205, 0.361723, 0.524418", \
+            "0.290667, 0.299938, 0.329291, 0.398187, 0.560616", \
+            "0.342248, 0.351471, 0.380773, 0.449169, 0.611429", \
+            "0.423173, 0.433449, 0.463776, 0.532042, 0.694222", \
+            "0.481735, 0.492145, 0.522955, 0.591615, 0.753575" \
           );
         }
         fall_transition (table_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.032258, 0.035179, 0.045135, 0.073185, 0.166588", \
-            "0.031943, 0.034815, 0.044875, 0.073063, 0.166881", \
-            "0.031344, 0.034237, 0.044398, 0.07278, 0.166943", \
-            "0.030618, 0.033432, 0.043714, 0.072381, 0.16705", \
-            "0.03001, 0.03281, 0.04308, 0.07226, 0.16609" \
+            "0.032258, 0.035178, 0.045135, 0.073185, 0.166586", \
+            "0.031943, 0.034814, 0.044874, 0.073064, 0.16688", \
+            "0.031344, 0.034236, 0.044398, 0.07278, 0.166942", \
+            "0.030617, 0.033431, 0.043714, 0.072379, 0.16705", \
+            "0.03002, 0.03281, 0.04308, 0.07226, 0.16608" \
           );
         }
       }
@@ -132,22 +132,22 @@ library (ivlane_ls_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.328136, 0.330096, 0.340757, 0.367568, 0.427743", \
-            "0.328752, 0.330818, 0.341909, 0.369359, 0.429148", \
-            "0.334445, 0.336837, 0.348649, 0.375815, 0.435407", \
-            "0.346203, 0.349513, 0.362311, 0.39096, 0.451007", \
-            "0.338946, 0.345756, 0.363735, 0.395387, 0.450149" \
+            "0.328136, 0.330095, 0.340756, 0.367568, 0.427743", \
+            "0.328751, 0.330816, 0.341908, 0.369359, 0.429148", \
+            "0.334445, 0.336836, 0.348647, 0.375815, 0.435407", \
+            "0.3462, 0.349512, 0.36231, 0.39096, 0.451007", \
+            "0.338946, 0.345755, 0.363735, 0.395387, 0.450149" \
           );
         }
         fall_power (energy_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.352573, 0.35447, 0.362517, 0.377037, 0.420449", \
-            "0.354382, 0.356479, 0.364921, 0.37998, 0.423376", \
-            "0.360139, 0.362575, 0.371571, 0.386893, 0.430608", \
-            "0.370594, 0.374485, 0.385179, 0.400978, 0.445143", \
-            "0.373819, 0.379351, 0.392159, 0.409444, 0.454106" \
+            "0.352573, 0.354469, 0.362517, 0.377035, 0.420448", \
+            "0.354381, 0.356478, 0.364919, 0.379979, 0.423375", \
+            "0.360138, 0.362576, 0.371571, 0.386892, 0.430607", \
+            "0.370592, 0.374485, 0.385179, 0.400976, 0.44514", \
+            "0.373815, 0.379351, 0.392158, 0.409442, 0.454104" \
           );
         }
       }

@@ -85,44 +85,44 @@ library (ivlane_ls_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.17755, 0.184468, 0.206004, 0.253207, 0.352567", \
-            "0.210253, 0.217208, 0.238757, 0.285987, 0.385189", \
-            "0.253471, 0.26078, 0.282586, 0.329724, 0.429005", \
-            "0.3061, 0.31388, 0.335175, 0.38248, 0.481335", \
-            "0.336164, 0.34426, 0.3653, 0.41156, 0.5098" \
+            "0.177547, 0.184466, 0.206003, 0.253207, 0.35257", \
+            "0.210251, 0.217206, 0.238756, 0.285987, 0.385192", \
+            "0.253469, 0.260779, 0.282585, 0.329725, 0.429008", \
+            "0.306099, 0.313878, 0.335174, 0.382481, 0.481338", \
+            "0.336162, 0.34426, 0.3653, 0.41156, 0.5098" \
           );
         }
         rise_transition (table_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.031432, 0.034188, 0.043566, 0.066889, 0.135133", \
-            "0.031027, 0.033805, 0.043313, 0.066807, 0.135021", \
-            "0.030451, 0.033077, 0.042613, 0.066177, 0.134716", \
-            "0.02943, 0.031879, 0.041245, 0.065335, 0.134358", \
-            "0.029202, 0.031441, 0.04004, 0.0636, 0.13337" \
+            "0.031432, 0.034187, 0.043563, 0.066888, 0.135132", \
+            "0.031025, 0.033805, 0.043312, 0.066806, 0.13502", \
+            "0.030451, 0.033075, 0.042612, 0.066177, 0.134714", \
+            "0.02943, 0.031879, 0.041245, 0.065334, 0.134356", \
+            "0.029194, 0.031438, 0.04004, 0.0636, 0.13336" \
           );
         }
         cell_fall (table_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.160758, 0.166182, 0.18399, 0.225057, 0.318495", \
-            "0.18961, 0.195249, 0.2129, 0.253848, 0.347139", \
-            "0.226387, 0.232165, 0.250365, 0.291322, 0.384464", \
-            "0.272544, 0.279006, 0.29772, 0.338713, 0.431335", \
-            "0.300279, 0.306465, 0.325203, 0.36604, 0.4589" \
+            "0.160756, 0.16618, 0.18399, 0.225059, 0.318499", \
+            "0.189608, 0.195247, 0.2129, 0.25385, 0.347143", \
+            "0.226385, 0.232163, 0.250365, 0.291323, 0.384468", \
+            "0.272542, 0.279005, 0.29772, 0.338715, 0.43134", \
+            "0.300278, 0.306463, 0.325203, 0.36604, 0.4589" \
           );
         }
         fall_transition (table_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.025231, 0.027755, 0.036413, 0.059323, 0.130907", \
-            "0.024765, 0.027286, 0.036029, 0.059089, 0.130587", \
-            "0.024193, 0.026657, 0.035409, 0.058558, 0.130665", \
-            "0.023254, 0.025778, 0.034566, 0.058242, 0.130005", \
-            "0.022804, 0.025179, 0.033829, 0.057715, 0.12992" \
+            "0.02523, 0.027754, 0.036412, 0.059323, 0.130905", \
+            "0.024764, 0.027285, 0.036028, 0.059088, 0.130585", \
+            "0.024192, 0.026656, 0.035408, 0.058556, 0.130665", \
+            "0.023254, 0.025777, 0.034566, 0.058241, 0.130003", \
+            "0.022803, 0.025178, 0.033829, 0.057713, 0.12992" \
           );
         }
       }
@@ -132,22 +132,22 @@ library (ivlane_ls_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.387499, 0.390836, 0.405504, 0.437997, 0.505369", \
-            "0.390633, 0.394581, 0.410196, 0.442664, 0.509959", \
-            "0.403196, 0.407782, 0.424763, 0.458276, 0.526459", \
-            "0.409425, 0.417063, 0.439114, 0.470983, 0.53457", \
-            "0.398038, 0.407935, 0.431541, 0.470742, 0.54214" \
+            "0.387497, 0.390834, 0.405504, 0.437997, 0.505369", \
+            "0.39063, 0.39458, 0.410196, 0.442664, 0.509959", \
+            "0.403195, 0.407785, 0.424763, 0.458276, 0.526459", \
+            "0.409425, 0.417061, 0.439114, 0.470983, 0.53457", \
+            "0.398039, 0.407951, 0.431541, 0.470742, 0.542224" \
           );
         }
         fall_power (energy_iv_lsdrv_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.2, 0.3294");
           index_2 ("0.02, 0.09, 0.4, 1.6, 6");
           values ( \
-            "0.419752, 0.422066, 0.432245, 0.448919, 0.500284", \
-            "0.42435, 0.427593, 0.438508, 0.455549, 0.507087", \
-            "0.435327, 0.439438, 0.451942, 0.469463, 0.521188", \
-            "0.446097, 0.452754, 0.468001, 0.487154, 0.539637", \
-            "0.449777, 0.458131, 0.474953, 0.495555, 0.548123" \
+            "0.419752, 0.422063, 0.432242, 0.448917, 0.500272", \
+            "0.424349, 0.427593, 0.438505, 0.455546, 0.507087", \
+            "0.435326, 0.439438, 0.451939, 0.469461, 0.521188", \
+            "0.446097, 0.452754, 0.468, 0.487151, 0.539637", \
+            "0.449777, 0.458131, 0.474952, 0.495553, 0.548111" \
           );
         }
       }

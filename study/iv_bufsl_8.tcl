@@ -545,7 +545,7 @@ proc parked_share {figures} {
 
 # Write the document
 proc document_text {corner_figures processes choice estimate made seconds} {
-    global widths choice_load choice_share leak_limit rules row
+    global root widths choice_load choice_share leak_limit rules row
     set text "# iv_bufsl_8 header\n\n"
     append text [report::paragraph "iv_bufsl_8 gives X = A while SLEEP is low and holds X low\
         while SLEEP is high. Its output stage is that of sg13g2_buf_8 (5.92 um NMOS, 8.96 um\
@@ -561,8 +561,8 @@ proc document_text {corner_figures processes choice estimate made seconds} {
     append text [report::paragraph "Each corner is one ngspice run with its own models, supply\
         and temperature. The run holds iv_bufsl_8 at every header width, iv_bufsl_8 with the\
         header replaced by a short (the ideal header), and the extracted sg13g2_buf_8, each with\
-        its own supply. iv_bufsl_8 is simulated from its schematic, because it has no layout\
-        yet. A square wave with 100 ps edges drives every cell through its own extracted\
+        its own supply. iv_bufsl_8 is simulated from its schematic, because only the schematic\
+        can take every header width. A square wave with 100 ps edges drives every cell through its own extracted\
         sg13g2_inv_4. The header is at its least length, and its finger count follows from\
         the finger height that the row allows."]
     append text \n
@@ -660,8 +660,17 @@ proc document_text {corner_figures processes choice estimate made seconds} {
             [list "cell area (um2)" [format %.1f [dict get $estimate area]]]]]
         append text \n
         append text [report::paragraph "The thin-oxide PMOS part is sg13g2_buf_8 (6.24 um, 11\
-            PMOS fingers) scaled to the PMOS fingers of iv_bufsl_8. The NMOS devices fit in the\
-            PWell below the header strip. The layout will give the exact width."]
+            PMOS fingers) scaled to the PMOS fingers of iv_bufsl_8, and the estimate places the\
+            NMOS devices in the PWell below the header strip."]
+        lassign [report::lef_size [file join $root cells/iv_bufsl_8/iv_bufsl_8.lef] iv_bufsl_8] \
+            drawn_width drawn_height
+        append text \n
+        append text [report::paragraph [format "The drawn cell is %.2f um by %.2f um (%.1f um2),\
+            wider than the estimate, because the capacitor MCD on vvdd needs its thick-oxide gate\
+            area in the PWell half of the row, where its diffusion can be only 0.44 um tall\
+            between TGO.a and TGO.b from the VSS tap and NW.d1 from the NWell, so its fingers run\
+            past the east end of the header." $drawn_width $drawn_height \
+            [expr {$drawn_width * $drawn_height}]]]
     }
 
     append text "\n## Run\n\n"

@@ -25,16 +25,19 @@
 * of the stress rows. Without a capacitor on vvdd the stress bench put vvdd
 * 0.35 V and n1 0.40 V above VDD at 1.32 V and -40 C, past the junction
 * bound, so MCD, an sg13_hv_nmos capacitor of 96 um2 with its gate on vvdd,
-* sits under the header in the PWell half of the row. Its fingers are 2u
-* long, so the channel follows a nanosecond edge, and its thick oxide adds
-* no gate leakage to the standby figure. It holds vvdd within 0.09 V and n1
-* within 0.21 V of VDD there. A discharge NMOS on vvdd would remove the lift
-* too, but it raised the standby leakage at ss by 70%.
+* runs along the PWell half of the row under the header and past its east
+* end, because a thick-oxide diffusion there can be only 0.44u tall. Its
+* fingers are 2u long, so the channel follows a nanosecond edge, and its
+* thick oxide adds no gate leakage to the standby figure. It holds vvdd
+* within 0.09 V and n1 within 0.21 V of VDD there on the schematic. A
+* discharge NMOS on vvdd would remove the lift too, but it raised the
+* standby leakage at ss by 70%.
 *
 * Entering sleep with A low leaves ng01 floating, and the falling sleep_n
 * pulls it to about -0.25 V through MNG1. With n1 lifted, MNG0 then sees
 * 1.649 V across drain and source at ss, -40 C and 1.32 V on the schematic,
-* just inside the 1.65 V rating.
+* just inside the 1.65 V rating. The layout keeps the sleep_n line away from
+* the ng01 line for this reason.
 *
 * Only the sleep inverters sit on the ungated VDD, and in standby each leaks
 * through one device, MPS0 and MNS1. At ss and 125 C a thin-oxide PMOS of

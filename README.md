@@ -16,7 +16,7 @@ taps under both rails, and have their rails and pins on Metal1.
 | iv_buf_24 | X = A, 1.5 times the drive of sg13g2_buf_16 | drawn and characterised at tt, ss and ff |
 | iv_lsdrv_4 | low-swing driver, X held near Vtn and VDD - \|Vtp\| | drawn, characterised in the low-swing library at tt, ss and ff, and in the block ([study](doc/study/iv_lsdrv_4.md)) |
 | iv_lsrcv_1 | bootstrapped low-to-full-swing restorer, X = A | drawn, characterised in the low-swing library at tt, ss and ff, and on the eight lanes of the block ([study](doc/study/iv_lsrcv_1.md)) |
-| iv_bufsl_8 | X = A and not SLEEP, with an sg13_hv_pmos header | schematic only, header sized beside sg13g2_buf_8 ([study](doc/study/iv_bufsl_8.md)) and held by signoff to S5, S9 and S10 at every corner |
+| iv_bufsl_8 | X = A and not SLEEP, with an sg13_hv_pmos header | drawn (301.44 x 3.78 um), characterised at tt, ss and ff, and gating q_full in the block ([study](doc/study/iv_bufsl_8.md)) |
 | iv_bufsl_4 | X = A and not SLEEP, with an sg13_hv_pmos header | not drawn yet |
 | iv_lsdrva_4 | adaptive low or full swing driver, set by CTRL | not drawn yet |
 | iv_bsdrv_4 | cross-coupled bootstrapped differential driver | not drawn yet |
