@@ -14,7 +14,8 @@ carries the bit across the core to an iv_lsrcv_1, which restores it to full swin
 flip-flop (sg13g2_dfrbpq_1) whose Q leaves the block on `q[7:0]`. The A pin of the receiver is the
 only load on a lane net, so no kit input and no port buffer sees a low-swing level. A ninth path
 carries one bit from a launching flip-flop through iv_buf_24 across the core to a capturing
-flip-flop. The other cells join the block on side paths as they are drawn, and each cell not in
+flip-flop, whose Q reaches the port `q_full` through iv_bufsl_8, so that the port is parked low
+while `sleep` is high. The other cells join the block on side paths as they are drawn, and each cell not in
 `bus.v` yet stands in `signoff/pending`.
 
 | instance | cell | use |
@@ -24,6 +25,7 @@ flip-flop. The other cells join the block on side paths as they are drawn, and e
 | receiver_0 to receiver_7 | iv_lsrcv_1 | restore each lane to full swing |
 | capture_0 to capture_7 | sg13g2_dfrbpq_1 | capture the bits of the lanes and drive `q[7:0]` |
 | launch_full, driver_full, capture_full | sg13g2_dfrbpq_1, iv_buf_24, sg13g2_dfrbpq_1 | the full-swing path |
+| gate_full | iv_bufsl_8 | drive `q_full`, parked low while `sleep` is high |
 
 | port | direction | use |
 |---|---|---|
@@ -31,7 +33,8 @@ flip-flop. The other cells join the block on side paths as they are drawn, and e
 | rst_n | input | reset of every flip-flop, active low |
 | d[7:0] | input | the bits that the eight lanes launch |
 | q[7:0] | output | the bits that the eight lanes capture, 0.4 ns output delay and 0.01 pF load |
-| d_full, q_full | input, output | the full-swing path through iv_buf_24 |
+| d_full, q_full | input, output | the full-swing path through iv_buf_24 and iv_bufsl_8 |
+| sleep | input | SLEEP of iv_bufsl_8, timed over three cycles in `block/constraint.sdc` |
 
 The die is 440 um by 140 um and the core 400 um by 100 um, 20 um inside the die for the power
 ring. The flow snaps the lower edge of the core to 22.68 um, which leaves 25 rows of 833 sites.
@@ -41,7 +44,8 @@ at the right edge of one of the eight top rows (rows 17 to 24), with its capturi
 left, so lane n runs from row n to row n + 17 and every lane crosses the core diagonally over the
 same number of rows. The receivers end one site short of the row end, as the lane drivers start
 one site in.
-`block/pins.tcl` puts the q ports on the right edge beside the top rows. The lanes start at the X
+iv_bufsl_8, 301 um wide, is left to the global placer. `block/pins.tcl` puts the q ports on the
+right edge beside the top rows. The lanes start at the X
 pin of iv_lsdrv_4, which begins about 63 um into the cell. The router chooses the layers, so the lanes are not
 held to Metal3 and Metal4. The routed lanes are 355 um to 376 um long.
 
@@ -63,9 +67,11 @@ records what the shorter lanes change.
 | NUM_CORES, OR_SEED | 1, 1 | one core a tool and a fixed seed |
 
 Only the input ports are buffered (`BUFFER_PORTS_ARGS = -inputs`). Each q port is driven by its
-capturing flip-flop, and no lane net reaches a port.
+capturing flip-flop, `q_full` by iv_bufsl_8, and no lane net reaches a port. The sleep port gets a
+multicycle path of three cycles, because waking iv_bufsl_8 recharges its virtual supply through
+the header before X can rise.
 
-`block/keep.tcl` holds the ivlane instances (drivers, receivers and iv_buf_24) and the long nets
+`block/keep.tcl` holds the ivlane instances (drivers, receivers, iv_buf_24 and iv_bufsl_8) and the long nets
 (`lane[*]`, `full_line`) with dont_touch before the floorplan and again after the power grid. It
 stops the flow if it finds fewer than the nine long nets. `block/release.tcl` lifts the hold
 on the instances while the grid is built, because global_connect skips a held instance (ODB-0383)
@@ -96,25 +102,24 @@ kit's 20% to 80% at the capturing flip-flop.
 
 ## Results
 
-The figures below come from `make block` at commit 226f64a, with the views that `make char` and
-`make views` built from that commit, followed by `signoff run signoff/ivlane.toml --only
-routed,faults`. The lane lengths come from OpenROAD's `report_wire_length` on that run's
+The figures below come from `make block` at commit 4595fe3, with the views that `make char` and
+`make views` built from that commit, followed by `signoff run signoff/ivlane.toml`. The lane lengths come from OpenROAD's `report_wire_length` on that run's
 `6_final.odb`, as `block/timing.tcl` reports them.
 
 | figure | value |
 |---|---|
-| instances | 55 logical (18 flip-flops, 8 iv_lsdrv_4, 8 iv_lsrcv_1, iv_buf_24, 12 sg13g2_buf_1 (10 on the input ports, 2 added during placement), sg13g2_buf_8 on rst_n, 5 sg13g2_buf_16 and 2 sg13g2_inv_1 in the clock tree) and 9,223 fill cells |
-| router violations | 13 after the first pass, 0 at the end |
+| instances | 56 logical (18 flip-flops, 8 iv_lsdrv_4, 8 iv_lsrcv_1, iv_buf_24, iv_bufsl_8, 12 sg13g2_buf_1 on the input ports and added during placement, sg13g2_buf_8 on rst_n, 5 sg13g2_buf_16 and 2 sg13g2_inv_1 in the clock tree) and 8,908 fill cells |
+| router violations | 17 after the first pass, 0 at the end |
 | antenna violations | 0 |
-| flow time | 196 s from synthesis to the timing report, on one core |
+| flow time | 209 s from synthesis to the timing report, on one core |
 | lane length | 355 um to 376 um, the full-swing line 367 um |
-| `routed` check | uses/iv_buf_24, uses/iv_lsdrv_4, uses/iv_lsrcv_1, DRC and LVS (968 devices) pass |
+| `routed` check | uses/iv_buf_24, uses/iv_bufsl_8, uses/iv_lsdrv_4, uses/iv_lsrcv_1, DRC and LVS (981 devices) pass |
 
 | corner | clock period | worst setup slack | worst hold slack | iv_lsdrv_4 A to X on lane 0 | iv_buf_24 A to X |
 |---|---:|---:|---:|---:|---:|
-| typ_1p20V_25C | 2.0 ns | 1.171 ns | 0.290 ns | 0.205 ns | 0.090 ns |
-| slow_1p08V_125C | 2.0 ns | 0.643 ns | 0.268 ns | 0.353 ns | 0.141 ns |
-| fast_1p32V_m40C | 2.0 ns | 1.307 ns | 0.177 ns | 0.151 ns | 0.058 ns |
+| typ_1p20V_25C | 2.0 ns | 1.016 ns | 0.288 ns | 0.248 ns | 0.090 ns |
+| slow_1p08V_125C | 2.0 ns | 0.642 ns | 0.268 ns | 0.354 ns | 0.141 ns |
+| fast_1p32V_m40C | 2.0 ns | 1.187 ns | 0.175 ns | 0.151 ns | 0.058 ns |
 
 The timing of lane 0 below is the setup path from launch_0 to capture_0 in OpenSTA, with the kit
 and ivlane libraries of the corner read together and the routed parasitics. You can read each
@@ -123,9 +128,9 @@ from the hold path of the same lane.
 
 | corner | arrival at launch_0 Q | iv_lsdrv_4 A to X | `lane[0]` wire | iv_lsrcv_1 A to X | setup slack | hold slack |
 |---|---:|---:|---:|---:|---:|---:|
-| typ_1p20V_25C | 0.416 ns | 0.205 ns | 0.013 ns | 0.160 ns | 1.183 ns | 0.638 ns |
-| slow_1p08V_125C | 0.649 ns | 0.353 ns | 0.013 ns | 0.315 ns | 0.649 ns | 1.120 ns |
-| fast_1p32V_m40C | 0.309 ns | 0.151 ns | 0.008 ns | 0.055 ns | 1.452 ns | 0.391 ns |
+| typ_1p20V_25C | 0.445 ns | 0.248 ns | 0.009 ns | 0.093 ns | 1.185 ns | 0.636 ns |
+| slow_1p08V_125C | 0.649 ns | 0.354 ns | 0.014 ns | 0.314 ns | 0.652 ns | 1.117 ns |
+| fast_1p32V_m40C | 0.308 ns | 0.151 ns | 0.009 ns | 0.054 ns | 1.454 ns | 0.389 ns |
 
 ## What the flow needs from the cells
 
