@@ -14,9 +14,9 @@ must be wide, and this study sets its width.
 Each corner is one ngspice run with its own models, supply and temperature. The run holds iv_bufsl_8
 at every header width, iv_bufsl_8 with the header replaced by a short (the ideal header), and the
 extracted sg13g2_buf_8, each with its own supply. iv_bufsl_8 is simulated from its schematic,
-because it has no layout yet. A square wave with 100 ps edges drives every cell through its own
-extracted sg13g2_inv_4. The header is at its least length, and its finger count follows from the
-finger height that the row allows.
+because only the schematic can take every header width. A square wave with 100 ps edges drives every
+cell through its own extracted sg13g2_inv_4. The header is at its least length, and its finger count
+follows from the finger height that the row allows.
 
 A delay runs from A crossing half of VDD to X crossing half of VDD on the same edge, with SLEEP low.
 Each load is simulated with a period long enough for X to come within 1% of both rails. Standby
@@ -143,12 +143,16 @@ share the region and the VDD diffusion at its end, so each of their fingers adds
 | cell area (um2) | 582.4 |
 
 The thin-oxide PMOS part is sg13g2_buf_8 (6.24 um, 11 PMOS fingers) scaled to the PMOS fingers of
-iv_bufsl_8. The NMOS devices fit in the PWell below the header strip. The layout will give the exact
-width.
+iv_bufsl_8, and the estimate places the NMOS devices in the PWell below the header strip.
+
+The drawn cell is 301.44 um by 3.78 um (1139.4 um2), wider than the estimate, because the capacitor
+MCD on vvdd needs its thick-oxide gate area in the PWell half of the row, where its diffusion can be
+only 0.44 um tall between TGO.a and TGO.b from the VSS tap and NW.d1 from the NWell, so its fingers
+run past the east end of the header.
 
 ## Run
 
-These figures were made by `tclsh study/iv_bufsl_8.tcl` at commit 35b02bc on Sun Dec 20 12:35:26 UTC
-2026, which took 285 s. It extracts sg13g2_buf_8 and sg13g2_inv_4 with `signoff extract
+These figures were made by `tclsh study/iv_bufsl_8.tcl` at commit 3acec62 on Sun Dec 20 14:23:58 UTC
+2026, which took 292 s. It extracts sg13g2_buf_8 and sg13g2_inv_4 with `signoff extract
 signoff/kit.toml` where their netlists are missing. The decks, logs and schematic netlists are left
 in build/study/iv_bufsl_8, one folder a corner.
