@@ -209,6 +209,17 @@ proc spice::run {folder deck} {
     return $log
 }
 
+# Read the log that ngspice left in a run folder
+proc spice::read_log {path} {
+    if {![file exists $path]} {
+        error "no log $path"
+    }
+    set file [open $path r]
+    set log [read $file]
+    close $file
+    return $log
+}
+
 # Lines of a log that void its results
 proc spice::errors {log} {
     set found {}

@@ -248,15 +248,7 @@ proc park_names {} {
 }
 
 # Read the log of one corner
-proc corner_log {path} {
-    if {![file exists $path]} {
-        error "no log $path"
-    }
-    set file [open $path r]
-    set log [read $file]
-    close $file
-    return $log
-}
+interp alias {} corner_log {} spice::read_log
 
 # Pick the measures of one lane at a load, state or none
 proc point {values key} {

@@ -421,15 +421,7 @@ proc held_figures {log vdd levels} {
 }
 
 # Read the log that ngspice left in a run folder
-proc corner_log {path} {
-    if {![file exists $path]} {
-        error "no log $path"
-    }
-    set file [open $path r]
-    set log [read $file]
-    close $file
-    return $log
-}
+interp alias {} corner_log {} spice::read_log
 
 # Read the devices of a CDL subcircuit, each under the comment line above its group
 proc schematic_devices {cdl cell} {
