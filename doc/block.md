@@ -132,6 +132,10 @@ from the hold path of the same lane.
 | slow_1p08V_125C | 0.649 ns | 0.354 ns | 0.014 ns | 0.314 ns | 0.652 ns | 1.117 ns |
 | fast_1p32V_m40C | 0.308 ns | 0.151 ns | 0.009 ns | 0.054 ns | 1.454 ns | 0.389 ns |
 
+The iv_lsrcv_1 fall delays in these paths come from tables that ramp A to 0.35 V. The lane reaches
+that level only late in the bit, so these delays are optimistic at typ_1p20V_25C and
+fast_1p32V_m40C.
+
 ## What the flow needs from the cells
 
 The LEF of every cell is written without GatPoly, because GatPoly shapes in a pin made the router's

@@ -51,7 +51,10 @@ library `ivlane_ls` holds the cells with a low-swing pin, which is a pin with `l
 entry of `signoff/ivlane.toml`. iv_lsdrv_4 drives its output X between them and iv_lsrcv_1 is
 driven between them at its input A, and both give `["0.35", "vdd - 0.35"]`. For an output the pair
 is the most that a 0 may be and the least that a 1 may be, and for an input it is the pair of levels
-that the input is driven at.
+that the input is driven at. The pair bounds the resting levels. In a lane at 500 MHz the far end
+of X reaches its low level only late in the bit, so A of iv_lsrcv_1 sits above 0.35 V while X falls
+(A low 0.360 V at typ_1p20V_25C through 1 mm in the receiver study). The fall delay of iv_lsrcv_1
+in a lane is then longer than its table at typ_1p20V_25C and fast_1p32V_m40C.
 
 The thresholds of an arc come from these expressions, evaluated at the corner's VDD, so they are
 known before any run and the deck is given them as constants. The delay thresholds of input and
